@@ -1,0 +1,128 @@
+* despadrx 2 kV HBM, pad to VSS, unpowered
+
+.include $ROOT/circuits/despadrx.spice
+
+* One instance per zap: positive and negative on PADP, then on PADN. Each zapped part has
+* its own floating VDD, test pins tied low through 10 kohm, the other pins open.
+
+* positive zap on PADP
+Chbm_pos_p zap_pos_p 0 100p
+Rhbm_pos_p zap_pos_p zapr_pos_p 1.5k
+Lhbm_pos_p zapr_pos_p padp_pos_p 7.5u
+Rtm1_pos_p tm1_pos_p 0 10k
+Rtm0_pos_p tm0_pos_p 0 10k
+Cclk_pos_p clkout_pos_p 0 50f
+Xpos_p padp_pos_p padn_pos_p clkout_pos_p atbp_pos_p atbn_pos_p tm1_pos_p tm0_pos_p vdd_pos_p 0 despadrx
+
+* negative zap on PADP
+Chbm_neg_p zap_neg_p 0 100p
+Rhbm_neg_p zap_neg_p zapr_neg_p 1.5k
+Lhbm_neg_p zapr_neg_p padp_neg_p 7.5u
+Rtm1_neg_p tm1_neg_p 0 10k
+Rtm0_neg_p tm0_neg_p 0 10k
+Cclk_neg_p clkout_neg_p 0 50f
+Xneg_p padp_neg_p padn_neg_p clkout_neg_p atbp_neg_p atbn_neg_p tm1_neg_p tm0_neg_p vdd_neg_p 0 despadrx
+
+* positive zap on PADN
+Chbm_pos_n zap_pos_n 0 100p
+Rhbm_pos_n zap_pos_n zapr_pos_n 1.5k
+Lhbm_pos_n zapr_pos_n padn_pos_n 7.5u
+Rtm1_pos_n tm1_pos_n 0 10k
+Rtm0_pos_n tm0_pos_n 0 10k
+Cclk_pos_n clkout_pos_n 0 50f
+Xpos_n padp_pos_n padn_pos_n clkout_pos_n atbp_pos_n atbn_pos_n tm1_pos_n tm0_pos_n vdd_pos_n 0 despadrx
+
+* negative zap on PADN
+Chbm_neg_n zap_neg_n 0 100p
+Rhbm_neg_n zap_neg_n zapr_neg_n 1.5k
+Lhbm_neg_n zapr_neg_n padn_neg_n 7.5u
+Rtm1_neg_n tm1_neg_n 0 10k
+Rtm0_neg_n tm0_neg_n 0 10k
+Cclk_neg_n clkout_neg_n 0 50f
+Xneg_n padp_neg_n padn_neg_n clkout_neg_n atbp_neg_n atbn_neg_n tm1_neg_n tm0_neg_n vdd_neg_n 0 despadrx
+
+* charge only the HBM capacitors, every other node starts at 0 V
+.ic v(zap_pos_p)=2000 v(zap_neg_p)=-2000 v(zap_pos_n)=2000 v(zap_neg_n)=-2000
+
+.save xpos_p.inp xpos_p.inn xneg_p.inp xneg_p.inn xpos_n.inp xpos_n.inn xneg_n.inp xneg_n.inn
+.save xpos_p.xclamp.gate xneg_p.xclamp.gate xpos_n.xclamp.gate xneg_n.xclamp.gate
+.save padp_pos_p padp_neg_p padn_pos_n padn_neg_n
+
+.control
+set num_threads=1
+
+* mark every figure unset, since a failed measure keeps its old value
+foreach zap pos_p neg_p pos_n neg_n
+  let inp_$zap = 1e30
+  let inn_$zap = 1e30
+  let gate_$zap = 1e30
+  let pad_$zap = 1e30
+end
+
+* Zero the series resistance of the well diodes. The kit gives them about 1e-11 ohm at these
+* areas, and its internal node stalls the transient while the unpowered wells sit at zero bias.
+foreach dut xpos_p xneg_p xpos_n xneg_n
+  foreach pad xwellp xwelln
+    altermod {$dut}.{$pad}.xd1_pw:diodeint rs=0
+    altermod {$dut}.{$pad}.xd3_pw:diodeint rs=0
+    altermod {$dut}.{$pad}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+    altermod {$dut}.{$pad}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+    altermod {$dut}.{$pad}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+  end
+end
+
+tran 0.2n 1u uic
+
+* take the gate extremes, the clamp gate peak and the pad extreme of each zap
+meas tran inp_pos_p max v(xpos_p.inp)
+meas tran inn_pos_p max v(xpos_p.inn)
+meas tran gate_pos_p max v(xpos_p.xclamp.gate)
+meas tran pad_pos_p max v(padp_pos_p)
+meas tran inp_neg_p min v(xneg_p.inp)
+meas tran inn_neg_p min v(xneg_p.inn)
+meas tran gate_neg_p max v(xneg_p.xclamp.gate)
+meas tran pad_neg_p min v(padp_neg_p)
+meas tran inp_pos_n max v(xpos_n.inp)
+meas tran inn_pos_n max v(xpos_n.inn)
+meas tran gate_pos_n max v(xpos_n.xclamp.gate)
+meas tran pad_pos_n max v(padn_pos_n)
+meas tran inp_neg_n min v(xneg_n.inp)
+meas tran inn_neg_n min v(xneg_n.inn)
+meas tran gate_neg_n max v(xneg_n.xclamp.gate)
+meas tran pad_neg_n min v(padn_neg_n)
+
+* check every measure and that the run reached its end
+let failed = 0
+let tend = time[length(time) - 1]
+if tend < 0.999u
+  echo "hbm: transient stopped at $&tend"
+  let failed = failed + 1
+end
+foreach zap pos_p neg_p pos_n neg_n
+  foreach part inp inn gate pad
+    let value = {$part}_$zap
+    if value > 1e29
+      echo "hbm: measure {$part}_$zap failed"
+      let failed = failed + 1
+    end
+  end
+end
+
+* report the larger gate magnitude of the two inputs for each zap
+if failed = 0
+  foreach zap pos_p neg_p pos_n neg_n
+    let vgate = abs(inp_$zap)
+    let vother = abs(inn_$zap)
+    if vother > vgate
+      let vgate = vother
+    end
+    let vclamp = gate_$zap
+    let vpad = pad_$zap
+    echo "vgate_{$zap}_v = $&vgate"
+    echo "clamp_gate_{$zap}_v = $&vclamp"
+    echo "pad_{$zap}_v = $&vpad"
+  end
+end
+.endc
+
+.end

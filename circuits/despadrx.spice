@@ -1,0 +1,50 @@
+* despadrx top level
+
+.subckt despadrx PADP PADN CLKOUT ATBP ATBN TM1 TM0 VDD VSS
+
+* mode decode
+Xdecode TM0 TM1 rx_en rx_en_b in_sw_en in_sw_en_b out_sw_en out_sw_en_b VDD VSS mode_decoder
+
+* pad-side wiring, 20 um of 4 um met3 from the bond pad to each network
+* The combined kit library leaves the metal-to-field parameters of mcm1f and mcm3f
+* undefined, so wire loads are plain capacitors worked from the kit's high-cap
+* figures (met3 16.3 aF/um2 and 0.126 fF/um, met1 35.7 aF/um2 and 0.132 fF/um).
+Rpadp PADP padp_core sky130_fd_pr__res_generic_m3 w=4 l=20
+Cpadp padp_core VSS 7.3f $ 80 um2 and 48 um of met3 edge
+Rpadn PADN padn_core sky130_fd_pr__res_generic_m3 w=4 l=20
+Cpadn padn_core VSS 7.3f $ 80 um2 and 48 um of met3 edge
+
+* pad networks and their isolated wells
+Xesdp padp_core inp mupp mdnp vdd_esd vss_esd esd_network
+Xwellp padp_core mupp mdnp vdd_esd vss_esd esd_wells
+Xesdn padn_core inn mupn mdnn vdd_esd vss_esd esd_network
+Xwelln padn_core mupn mdnn vdd_esd vss_esd esd_wells
+
+* zap-path rail metal, kept at the core's ports so that it stays when the core is drawn
+* 0.15 ohm from the networks to the clamp and 0.15 ohm from the clamp to the VSS pin
+Rvdd_esd vdd_esd vdd_clamp sky130_fd_pr__res_generic_m4 w=20 l=64
+Rvss_esd vss_esd vss_clamp sky130_fd_pr__res_generic_m4 w=20 l=20
+Rvdd_pin VDD vdd_clamp sky130_fd_pr__res_generic_m4 w=20 l=10
+Rvss_pin VSS vss_clamp sky130_fd_pr__res_generic_m4 w=20 l=64
+
+* rail clamp
+Xclamp vdd_clamp vss_clamp rail_clamp
+
+* gate wiring behind the series resistors, 30 um of 0.5 um met1
+Cinp inp VSS 8.6f $ 15 um2 and 61 um of met1 edge
+Cinn inn VSS 8.6f $ 15 um2 and 61 um of met1 edge
+
+* receiver
+Xbias nbias rx_en rx_en_b VDD VSS rx_bias
+Xpair inp inn s1n s1p tail1 VSS rx_input_pair
+Xfront s1n s1p tail1 nbias VDD VSS rx_front
+Xgain s1p s1n s2p s2n nbias VDD VSS rx_gain_stage
+Xmirror s2p s2n s3 nbias rx_en VDD VSS rx_mirror_stage
+Xbuffer s3 CLKOUT rx_en VDD VSS out_buffer
+
+* test switches to the analog test bus
+Xswp inp ATBP in_sw_en in_sw_en_b VDD VSS test_switch
+Xswn inn ATBN in_sw_en in_sw_en_b VDD VSS test_switch
+Xswout CLKOUT ATBP out_sw_en out_sw_en_b VDD VSS test_switch
+
+.ends despadrx

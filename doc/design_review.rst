@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of despadrx was reviewed before any design work, by reading and by hand calculation from the kit's model files, with the aim of breaking it. Each finding below is a case that fails on the plan as first written. The plan was changed for each, and the last column names the bench, row or test that now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Mission mode at ss_cold (1.62 V, -40 C). The second stage leaves the mirror stage's gates near 1.43 V while a pfet_01v8 diode needs 1.25 to 1.35 V of source-gate voltage, so the mirror stage's nfet pair sits deep in triode. CLKOUT stalls or its edges move by about 350 ps.
+     - Mirror load made of pfet_01v8_lvt, second-stage load drop of about 0.5 V to lower the mirror stage's input common mode, every mirror-stage device kept 0.1 V above its saturation voltage at ss_cold and ff_hot.
+     - clock bench at every corner, which prints the mirror stage's saturation margins; rows function_corners and dcd
+   * - R2
+     - medium
+     - tt, either common mode. The mirror stage swings from about 0.4 V to VDD, so against an inverter threshold of 0.85 V the falling edge travels 0.95 V and the rising edge 0.45 V, about 50 ps of skew on one node.
+     - The first buffer gate's threshold is set where the duty cycle comes out even. That is up to 0.15 V below the centre of the mirror stage's swing, because the mirror output rises slower than it falls. The node has its own 25 ps line in the duty-cycle budget.
+     - row dcd at every corner and both common modes
+   * - R3
+     - medium
+     - ss_cold at 0.9 V common mode. The lvt threshold with its length and body terms is about 0.61 V, so the first-stage tail sits at only 0.12 to 0.15 V against a planned saturation voltage of 0.15 V.
+     - The tail is sized for a saturation voltage of 0.08 V or less.
+     - clock bench at ss_cold with vcm of 0.9 V, which prints the tail margin; rows function_corners and dcd
+   * - R4
+     - medium
+     - tt mismatch. A 16/0.8 lvt device at 100 uA runs at gm/Id of 8 to 10, so a 2.5 kohm load gives a gain of 2 to 2.4, not 3, and 1 um wide res_high_po loads add 1.5 to 1.8 mV through their head mismatch term. The offset sigma lands at 2.75 to 3.4 mV against 3 mV.
+     - Loads of about 3.8 kohm for a gain of 3, at least 2.85 um wide, with gm/Id taken from the model's operating point.
+     - row offset_sigma, 30 samples
+   * - R5
+     - medium
+     - ss_hot at 1.62 V and 1.3 V common mode. The isolated well's sidewall makes the upper stack about 59 fF instead of 45 fF, and the pad reaches about 123 fF on the schematic and 130 fF extracted, so the 120 fF stretch fails.
+     - Upper stack budgeted at 55 fF with the sidewall counted, compact fingers in square wells, R_S up to 4 kohm, diodes near 85 um of perimeter with the HBM rows checked again, one deep n-well shared by D1 and D2 where that saves capacitance.
+     - rows pad_cap_p and pad_cap_n with their stretch rows at every corner and both common modes
+   * - R6
+     - medium
+     - Any corner. A well diode written in units that the simulator does not take carries either no capacitance or 1e12 times too much, and a perimeter under a name that the kit's subcircuit does not know is silently dropped. The pad capacitance rows would then pass falsely or fail for no reason.
+     - The units were measured on this machine's ngspice, which does not apply the kit's scale option to diodes: area in um2 under area= and perimeter in um under perim=. esd_network and esd_wells are written so.
+     - test well_cap: one 10 x 10 um well whose simulated capacitance must lie within 10 % of the value worked from the kit's cj and cjsw, and two wrong forms (Magic's scaled units, the pj= name) that must fall outside that band
+   * - R7
+     - medium
+     - The planted fault that must move a figure of the model. The model takes its parameters from block simulations of the same netlist, so a slip inside a block moves model and transistors together and model_delay stays met.
+     - The fault is a slip in the top netlist that the block simulations do not see (a switch enable tied on in mission mode), which moves the model's delay error past 10 %.
+     - a fault entry with fails = "spec:model_delay", planted once the model exists (listed as pending until then)
+   * - R8
+     - medium
+     - Every corner, positive zap. With an initial condition but no uic, ngspice holds the 2 kV node through the operating point, where the inductor is a short and the trigger capacitor is open. The clamp stays off and VDD climbs to junction breakdown near 12 V.
+     - The discharge starts from a transient with uic, an initial condition on the 100 pF alone and no source on VDD, so every other node starts at 0 V as in an unpowered part.
+     - rows hbm_pos_p, hbm_neg_p, hbm_pos_n, hbm_neg_n; the HBM bench prints the clamp gate's peak
+   * - R9
+     - medium
+     - ss_hot and ss_cold, mission mode. The stack mid nodes float. At 105 C well leakage pulls MUP to just below the pad and forward-biases D1, and below about 50 C the junction currents are under ngspice's gmin. With its deep n-well on VDD, D4 is also an NPN whose emitter is the pad.
+     - Weak long-channel bleeders hold MUP near VDD and MDN near VSS. D4's deep n-well is tied to MDN.
+     - cpad and leak benches print the DC levels of MUP and MDN at every corner; rows pad_cap_p, pad_cap_n, leak_pad_p, leak_pad_n
+   * - R10
+     - medium
+     - Offset test with the input switches closed. Another block parking ATBP through 1 kohm at 0 V pulls INP down to about 0.45 V, and a 100 kohm park shifts it by about 30 mV.
+     - The input switches close in leakage test only. In offset test CLKOUT reaches ATBP through a third transmission gate, and the receiver inputs stay isolated.
+     - offset bench, which reads the toggle points on ATBP while ATBN is parked at 0 V through 1 kohm
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - medium
+     - Leakage test or power-down. Every tail turns off, stage 2's loads pull both mirror-stage gates to VDD, and a pull-down on the mirror output opens a path from VDD through the diode pfet and both nfets, larger than the mission current. A weak pull-down also lets CLKOUT rise.
+     - When disabled, the mirror output and the mirror gate are pulled to VDD, and the first buffer gate is a NAND with the receiver enable, so CLKOUT is held low with no static path.
+     - idle bench in modes 01 and 11, rows idd_leak_test, idd_power_down, clkout_leak_test and clkout_power_down
+   * - S2
+     - medium
+     - HBM once the core is drawn. Magic's capacitance extraction gives no wire resistance, so zap-path resistors removed from inside the core would not come back, and a gate voltage of 4.03 V would read as 3.63 V.
+     - Every zap-path metal resistor is placed in the top netlist at the core's ports, and only estimated capacitors are removed when the core is drawn.
+     - rows hbm_pos_p, hbm_neg_p, hbm_pos_n, hbm_neg_n, run on the top netlist that keeps those resistors
