@@ -71,6 +71,21 @@ foreach dut xpos_p xneg_p xpos_n xneg_n
   end
 end
 
+* Move the sidewall knee of every pw2nd diode from 0.1 V to about 0.42 V forward. This ngspice
+* starts the forward sidewall charge from the bottom junction's constant, so the charge steps
+* by about 1 fC at the knee, and the transient stops when a mid node settles through it as the
+* rails collapse. Scaling php and tphp by 1.1486 makes the two constants agree at every
+* temperature, and with mjsw at 0.0009 the sidewall capacitance moves by less than 0.3 %.
+* altermod takes one parameter a call.
+foreach dut xpos_p xneg_p xpos_n xneg_n
+  foreach pad xesdp xesdn
+    foreach diode xd1 xd2 xd3 xd4 xdsec_dn
+      altermod {$dut}.{$pad}.{$diode}:ndiode php=0.83733
+      altermod {$dut}.{$pad}.{$diode}:ndiode tphp=0.0014113
+    end
+  end
+end
+
 tran 0.2n 1u uic
 
 * take the gate extremes, the clamp gate peak and the pad extreme of each zap

@@ -48,30 +48,31 @@ altermod xdut.xwelln.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode r
 altermod xdut.xwelln.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xdut.xwelln.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 
-tran 10n 9u
+tran 10n 25u
 
 * average over the last microsecond of each level
+* The high level needs about 20 us before the junctions behind the switches settle.
 let ip = (v(atbp_source) - v(atbp)) / 1k
 let in = (v(atbn_source) - v(atbn)) / 1k
 meas tran ip_low avg ip from=3u to=4u
-meas tran ip_high avg ip from=8u to=9u
+meas tran ip_high avg ip from=24u to=25u
 meas tran in_low avg in from=3u to=4u
-meas tran in_high avg in from=8u to=9u
+meas tran in_high avg in from=24u to=25u
 
 * take the clamp current by KCL at vdd_clamp
 let iclamp = @r.xdut.rvdd_pin[i] + @r.xdut.rvdd_esd[i]
-meas tran iclamp_avg avg iclamp from=8u to=9u
+meas tran iclamp_avg avg iclamp from=24u to=25u
 
 * record the mid-node levels
-meas tran mupp_v avg v(xdut.mupp) from=8u to=9u
-meas tran mdnp_v avg v(xdut.mdnp) from=8u to=9u
-meas tran mupn_v avg v(xdut.mupn) from=8u to=9u
-meas tran mdnn_v avg v(xdut.mdnn) from=8u to=9u
+meas tran mupp_v avg v(xdut.mupp) from=24u to=25u
+meas tran mdnp_v avg v(xdut.mdnp) from=24u to=25u
+meas tran mupn_v avg v(xdut.mupn) from=24u to=25u
+meas tran mdnn_v avg v(xdut.mdnn) from=24u to=25u
 
 * check every measure and that the run reached its end
 let failed = 0
 let tend = time[length(time) - 1]
-if tend < 8.99u
+if tend < 24.99u
   echo "leak: transient stopped at $&tend"
   let failed = failed + 1
 end

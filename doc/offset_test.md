@@ -47,15 +47,11 @@ If ATBP does not toggle once in each direction within the ±20 mV range, the par
 
 | Figure | Value | Conditions |
 |---|---|---|
-| offset sigma | 2.58 mV (limit 3 mV) | schematic, tt, 27 C, 1.8 V, 1.1 V common mode, 30 mismatch samples |
-| offset mean of those samples | -0.68 mV | same run |
-| systematic offset, no mismatch | -0.65 mV | schematic, tt |
-| transition width at the pads, ATBP from 10 % to 90 % of VDD | 0.09 mV | schematic, tt |
-| hysteresis at 0.04 mV/us | 0.015 to 0.019 mV | schematic, tt, 30 mismatch samples |
-| hysteresis at 0.04 mV/us | 0.073 mV | schematic, ss, -40 C, 1.62 V |
-| ATBP high and low levels | 1.796 V and 0 V | schematic, tt, 1 Mohm and 10 pF tester input |
+| offset sigma | 2.03 mV (limit 3 mV) | schematic, tt, 27 C, 1.8 V, 1.1 V common mode, 30 fixed-seed mismatch samples of the offset_sigma row (`signoff sim signoff/despadrx.toml offset --corner tt`) |
+| offset mean of those samples | -0.19 mV | same run |
+| hysteresis at 0.04 mV/us | 0.014 to 0.018 mV | same run |
 
-The receiver resolves the toggle within 0.09 mV, so the tester's resolution is set by its own source step and noise. A step of 0.1 mV with averaging of the two directions gives a result within about 0.05 mV.
+The receiver resolves the toggle well within 0.1 mV, so the tester's resolution is set by its own source step and noise. A step of 0.1 mV with averaging of the two directions gives a result within about 0.05 mV.
 
 ## Verification
 

@@ -10,4 +10,4 @@ With every tail off, the second-stage loads pull both mirror-stage gates to VDD,
 
 ## Fix
 
-Both nodes are pulled to VDD by pfets gated by rx_en, which leaves no path to VSS, and the first stage of the output buffer is a NAND of its input and rx_en, so CLKOUT is held low however the mirror output settles. With the whole circuit in leakage test (TM = 01) and power-down (TM = 11), the supply current is 7 nA at tt and 4.4 uA at ff, 105 C, 1.98 V, and CLKOUT stays within 0.2 mV of VSS. About 4 uA of the ff figure is the subthreshold current of the rail clamp's trigger inverter, and the receiver's own share is about 0.3 uA.
+Both nodes are pulled to VDD by pfets gated by rx_en, which leaves no path to VSS, and the first stage of the output buffer is a NAND of its input and rx_en, so CLKOUT is held low however the mirror output settles. With the whole circuit in leakage test (TM = 01) and power-down (TM = 11), the supply current is 0.37 uA at ff, 105 C, 1.98 V, and CLKOUT stays within 0.2 mV of VSS (idle testbench at ff_hot, schematic).
