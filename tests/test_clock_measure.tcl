@@ -3,25 +3,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts clock_measure.tcl]
 set tclsh [info nameofexecutable]
-set failures 0
-
-proc report {case message} {
-    if {$message eq ""} {
-        puts "ok $case"
-    } else {
-        puts "not ok $case: $message"
-        incr ::failures
-    }
-}
+source [file join $root tests common.tcl]
 
 # Make a scratch run folder
-set base /tmp
-if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
-    set base $env(TMPDIR)
-}
-set folder [file join $base clock_measure_test_[pid]]
-file delete -force $folder
-file mkdir $folder
+set folder [scratch_folder clock_measure_test]
 puts "running $script in $folder"
 
 # Write a trapezoid clock as ngspice wrdata does, with a header and 10 ps samples

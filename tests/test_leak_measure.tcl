@@ -7,25 +7,10 @@ cd $root
 set bench [file join $root benches leak.sp]
 set vdd 1.98
 set force_ohms 1e3
-set failures 0
-
-proc report {case message} {
-    if {$message eq ""} {
-        puts "ok $case"
-    } else {
-        puts "not ok $case: $message"
-        incr ::failures
-    }
-}
+source [file join $root tests common.tcl]
 
 # Make a scratch run folder
-set base /tmp
-if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
-    set base $env(TMPDIR)
-}
-set folder [file join $base leak_measure_test_[pid]]
-file delete -force $folder
-file mkdir $folder
+set folder [scratch_folder leak_measure_test]
 
 # Build a deck from the real bench with extra elements placed before its control block
 proc write_deck {path extra stop} {

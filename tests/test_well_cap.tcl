@@ -57,6 +57,9 @@ proc check {name expect} {
     set error [expr {($value - $hand_ff) / $hand_ff}]
     set within [expr {abs($error) <= $tolerance}]
     set summary "[format %.4g $value] fF, [format %+.1f [expr {$error * 100}]] % from the hand value"
+    if {$expect eq "reject"} {
+        append summary [expr {$within ? ", inside the band" : ", outside the band as expected"}]
+    }
     if {($expect eq "pass") == $within} {
         puts "ok $name: $summary"
     } else {

@@ -14,9 +14,42 @@ TM[1:0] ─ mode_decoder ─ receiver and switch enables          rx_bias ─ ta
 
 ## Results
 
-The table holds every row of the specification. Figures are at the typical corner (tt, 1.8 V, 27 C) unless the row says otherwise, and each names the run that made it. The corners are tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). No layout is drawn yet, so every figure comes from the schematic, with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reason.
+The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). Rows that are not met or not built stand in signoff/pending with their reason.
 
-RESULTS_TABLE
+Every figure in this table comes from one run of `signoff run signoff/despadrx.toml` (the test command below) on the schematic, with kit devices, junction areas and estimated wire loads. The "tt" column is the typical corner, the largest value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
+
+| Row | Limit | tt | Worst (where) | Bench | Source |
+|---|---|---|---|---|---|
+| function_tt: output periods in the last 20 input periods, vcm 1.1 V | 20 | 20 | 20 (tt) | clock | schematic |
+| function_corners: the same at vcm 0.9 and 1.3 V | 20 | 20 | 20 (every corner) | clock | schematic |
+| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 81.7 fF | 89.9 fF (ss_hot, vcm 1.3 V) | cpad | schematic |
+| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 81.0 fF | 89.9 fF (ss_hot, vcm 1.3 V) | cpad | schematic |
+| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 81.7 fF | 89.9 fF (ss_hot, vcm 1.3 V) | cpad | schematic |
+| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 3.05 V | 3.21 V (ss_hot) | hbm | schematic |
+| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 0.89 V | 0.96 V (ss_cold) | hbm | schematic |
+| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 3.05 V | 3.21 V (ss_hot) | hbm | schematic |
+| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 0.89 V | 0.96 V (ss_cold) | hbm | schematic |
+| leak_pad_p: into PADP's network in leakage test | at most 100 nA | 0.43 nA | 0.60 nA (ff) | leak | schematic |
+| leak_pad_n: into PADN's network in leakage test | at most 100 nA | 0.39 nA | 0.39 nA (ff) | leak | schematic |
+| leak_clamp: through the rail clamp | at most 5 uA | 0.038 uA | 0.051 uA (ff) | leak | schematic |
+| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 2.03 mV | (tt only) | offset | schematic |
+| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.27 % | 1.17 % (ss_cold, vcm 1.3 V) | clock | schematic |
+| power: at typical | at most 3 mW | 1.03 mW | (tt only) | clock | schematic |
+| model_delay: model against transistors | at most 10 % | not built | | model | pending |
+| logic_bench, logic_reset | 0 | not built | | logic | pending |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0, no violation | not built | | flow | pending |
+
+The project adds rows of its own for the modes with the receiver off and for the clamp's power-up.
+
+| Row | Limit | tt | Worst (where) | Bench | Source |
+|---|---|---|---|---|---|
+| idd_leak_test: supply current in leakage test | at most 10 uA | 0.002 uA | 0.37 uA (ff_hot) | idle | schematic |
+| idd_power_down: supply current in power-down | at most 10 uA | 0.002 uA | 0.37 uA (ff_hot) | idle | schematic |
+| clkout_leak_test, clkout_power_down: CLKOUT held low | within 0.1 V of VSS | 0.2 uV | 0.12 mV (ff_hot) | idle | schematic |
+| clamp_power_up_settled: clamp current after power-up | at most 5 uA | 0.005 uA | 0.054 uA (ff_hot) | clamp | schematic |
+| clamp_power_up_supply: supply shortfall after power-up | at most 10 mV | 0.54 mV | 0.72 mV (ff_hot) | clamp | schematic |
+
+The specification asks for pad capacitance, offset and duty-cycle distortion on the extracted core. The core is not drawn yet, so these figures are from the schematic, and the extracted rows stand open in signoff/pending.
 
 ## Ports
 
@@ -45,8 +78,6 @@ In leakage test a tester forces each ATB line and measures the current into the 
 You need ngspice 45, Tcl 8.6, GNU make, patch and the SKY130 kit (sky130A) under PDK_ROOT. The project also needs `signoff`, the sign-off tool installed on this machine. It simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ## Running
-
-Set up the limits once with `make lock`, which copies the locked limits beside the configuration. Then:
 
 | Command | What it does |
 |---|---|

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first clamp never turned on. In a scratch HBM deck at ss, 105 C, VDD rose to 34 V while the clamp gate peaked at 1.1 V. After that was mended, the whole-circuit HBM testbench stalled after the zap peak (at 172 ns at tt with a 100 um pull-up at L = 0.25 um), and a 60 um pull-up at L = 0.15 um was kept because it ran to the end at tt. That pull-up made the clamp leak 4.12 uA at ff_hot, 105 C and 1.98 V (leakage testbench), against the 5 uA limit and the 3 uA of the plan, and the HBM testbench still stalled at ss_cold.
+The first clamp never turned on. In a scratch HBM deck at ss, 105 C, VDD rose to 34 V while the clamp gate peaked at 1.1 V. After that was mended, the whole-circuit HBM testbench stalled after the zap peak (at 172 ns at tt with a 100 um pull-up at L = 0.25 um), and a 60 um pull-up at L = 0.15 um was kept because it ran to the end at tt. That pull-up made the clamp leak 4.12 uA at ff_hot, 105 C and 1.98 V (leakage testbench), against the 5 uA limit and the 3 uA budget, and the HBM testbench still stalled at ss_cold.
 
 ## Cause
 
