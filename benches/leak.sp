@@ -37,16 +37,13 @@ end
 
 * Zero the series resistance of the well diodes. The kit gives them about 1e-11 ohm at these
 * areas, and its internal node stalls the transient once D1's well junction nears zero bias.
-altermod xdut.xwellp.xd1_pw:diodeint rs=0
-altermod xdut.xwellp.xd3_pw:diodeint rs=0
-altermod xdut.xwellp.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdut.xwellp.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdut.xwellp.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdut.xwelln.xd1_pw:diodeint rs=0
-altermod xdut.xwelln.xd3_pw:diodeint rs=0
-altermod xdut.xwelln.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdut.xwelln.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdut.xwelln.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+foreach wells xwellp xwelln
+  altermod xdut.{$wells}.xd1_pw:diodeint rs=0
+  altermod xdut.{$wells}.xd3_pw:diodeint rs=0
+  altermod xdut.{$wells}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+  altermod xdut.{$wells}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+  altermod xdut.{$wells}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+end
 
 tran 10n 25u
 
