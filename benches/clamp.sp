@@ -162,10 +162,10 @@ end
 
 * report each ramp, then the worst of the three
 if failed = 0
-  let clamp_peak_ma = 0
-  let clamp_settled_ua = 0
+  let clamp_peak_ma = -1e30
+  let clamp_settled_ua = -1e30
   let vdd_final_v = 1e30
-  let vdd_deficit_mv = 0
+  let vdd_deficit_mv = -1e30
   foreach ramp 100n 1u 10u
     let ipeak = peak_$ramp * 1e3
     let isettled = settled_$ramp * 1e6

@@ -11,108 +11,7 @@ source [file join $root tests common.tcl]
 
 # Make a scratch run folder
 set folder [scratch_folder leak_measure_test]
-
-# Build a deck from the real bench with extra elements placed before its control block
-proc write_deck {path extra stop} {
-    global env root bench vdd
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set handle [open $bench]
-    set text [string map [list {$ROOT} $root] [read $handle]]
-    close $handle
-
-    # Cut the transient short when asked
-    if {$stop ne ""} {
-        if {[regsub -line -nocase {^(\s*tran\s+\S+\s+)\S+} $text "\\1$stop" text] != 1} {
-            error "no single tran line in the bench"
-        }
-    }
-
-    if {![regexp -line -nocase -indices {^\.control\M} $text place]} {
-        error "no .control line in the bench"
-    }
-    set at [lindex $place 0]
-    set text "[string range $text 0 [expr {$at - 1}]][join $extra "\n"]\n[string range $text $at end]"
-
-    # The bench includes the top level itself, so skip every circuit file it already names.
-    set lines [list "* leakage bench under test" \
-        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".temp 105" \
-        ".param vdd=$vdd" \
-        ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-    foreach file [lsort [glob -directory [file join $root circuits] *.spice]] {
-        if {[string first $file $text] < 0} {
-            lappend lines ".include $file"
-        }
-    }
-    lappend lines $text
-
-    set handle [open $path w]
-    puts $handle [join $lines "\n"]
-    close $handle
-}
-
-# Run one deck and return its exit code, figures, supply current at the start and text
-proc run_bench {name extra {stop ""}} {
-    global folder env
-    set deck [file join $folder $name.sp]
-    write_deck $deck $extra $stop
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    set env(OMP_NUM_THREADS) 1
-    set start [clock milliseconds]
-    set code 0
-    set here [pwd]
-    cd $folder
-    if {[catch {exec ngspice -b $deck 2>@1} output options]} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-            set code [lindex $error_code 2]
-        } else {
-            cd $here
-            error "ngspice did not run: $output"
-        }
-    }
-    cd $here
-    puts "  $name ran in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s, exit code $code"
-
-    set figures [dict create]
-    set supply ""
-    foreach line [split $output "\n"] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> figure value]} {
-            dict set figures $figure $value
-        } elseif {[regexp {^vsupply#branch\s+(\S+)\s*$} $line -> value]} {
-            set supply $value
-        }
-    }
-    return [list $code $figures $supply $output]
-}
-
-# Return one figure as a number, or raise an error naming what was wrong
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no $name printed"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value]} {
-        error "$name is not a number: $value"
-    }
-    return $value
-}
-
-# Compare one value, or one printed figure, with its expected value
-proc expect {figures name expected tolerance} {
-    expect_value $name [figure $figures $name] $expected $tolerance
-}
-
-proc expect_value {name got expected tolerance} {
-    puts [format "  %s = %.4g, expected %.4g within %.2g" $name $got $expected $tolerance]
-    if {abs($got - $expected) > $tolerance} {
-        error [format "%s = %.4g, expected %.4g within %.2g" $name $got $expected $tolerance]
-    }
-}
+set settings [dict create bench $bench corner tt temp 105 vdd $vdd folder $folder]
 
 # Give the resistor that draws a current from a full-swing level behind the forcing resistor
 proc plant_ohms {amps {series 0}} {
@@ -129,7 +28,7 @@ proc planted_case {case extra checks} {
         return
     }
     if {[catch {
-        lassign [run_bench $case $extra] code figures supply output
+        lassign [run_bench $::settings $case $extra] code figures supply output
         if {$code != 0} {
             error "ngspice exit code $code"
         }
@@ -148,7 +47,7 @@ set stamp [clock milliseconds]
 # Check the clean bench and keep its figures as the reference
 puts "case: clean"
 if {[catch {
-    lassign [run_bench clean {}] code figures supply output
+    lassign [run_bench $settings clean {}] code figures supply output
     if {$code != 0} {
         error "ngspice exit code $code"
     }
@@ -223,25 +122,12 @@ foreach {case node} {esd_rail_load xdut.vdd_esd supply_pin_load vdd} {
 }
 
 # Check that a transient cut short prints no figure and says why
-puts "case: transient_cut_short"
-if {[catch {
-    lassign [run_bench transient_cut_short {} 5u] code figures supply output
-    if {[dict size $figures] > 0} {
-        error "printed [dict keys $figures]"
-    }
-    if {![regexp -line {^leak: transient stopped at } $output]} {
-        error "no transient failure line"
-    }
-} message]} {
-    report transient_cut_short $message
-} else {
-    report transient_cut_short ""
-}
+check_cut_short $settings leak 5u
 
 # Check that a transient with no solution prints no figure and names the failed measures
 puts "case: transient_failed"
 if {[catch {
-    lassign [run_bench transient_failed [list "Vconflict vdd 0 1"]] code figures supply output
+    lassign [run_bench $settings transient_failed [list "Vconflict vdd 0 1"]] code figures supply output
     if {[dict size $figures] > 0} {
         error "printed [dict keys $figures]"
     }
