@@ -1,5 +1,6 @@
 * despadrx rail clamp power-up
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 .param vcm=1.1
@@ -78,54 +79,9 @@ foreach ramp 100n 1u 10u
   let source_$ramp = 1e30
 end
 
-* Zero the series resistance of the well diodes. The kit gives them about 1e-11 ohm at these
-* areas, and its internal node stalls the transient while a well junction sits near zero bias.
-foreach dut x100n x1u x10u
-  foreach pad xwellp xwelln
-    altermod {$dut}.{$pad}.xd1_pw:diodeint rs=0
-    altermod {$dut}.{$pad}.xd3_pw:diodeint rs=0
-    altermod {$dut}.{$pad}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$pad}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$pad}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  end
-end
-
-* Align the sidewall knee of every kit diode with its bottom junction. This ngspice starts the
-* forward sidewall charge from the bottom junction's constant, so the charge steps by up to
-* 3 fC at the knee (0.1 V forward on pw2nd, about 0.27 V on the well diodes), and the
-* transient stops when a node settles through it. The pw2nd sidewall has mjsw of 0.0009, so
-* php and tphp are scaled by 1.1486, which moves its capacitance by less than 0.3 %. The
-* other diodes get the fcs that matches the two constants at this temperature, which only
-* moves where the forward sidewall capacitance turns linear. altermod takes one parameter a call.
-let dtemp = $temp - 27
-let pbt = 0.58758 - 0.0025003 * dtemp
-let phpt = 0.5348 - 0.001675 * dtemp
-let gsw = pbt * (1 - 0.5^0.66018) / 0.66018 / phpt
-let fcs_pw2dn = 1 - (1 - 0.76643 * gsw)^(1 / 0.76643)
-* the two well diodes share php and tphp
-let pbt = 0.5348 - 0.0025003 * dtemp
-let gsw = pbt * (1 - 0.5^0.51) / 0.51 / phpt
-let fcs_ps2dn = 1 - (1 - 0.79976 * gsw)^(1 / 0.79976)
-let pbt = 0.6587 - 0.0020386 * dtemp
-let phpt = 0.7418 - 0.001246 * dtemp
-let gsw = pbt * (1 - 0.5^0.65371) / 0.65371 / phpt
-let fcs_pd2nw = 1 - (1 - 0.70219 * gsw)^(1 / 0.70219)
-foreach dut x100n x1u x10u
-  foreach pad xesdp xesdn
-    foreach diode xd1 xd2 xd3 xd4 xdsec_dn
-      altermod {$dut}.{$pad}.{$diode}:ndiode php=0.83733
-      altermod {$dut}.{$pad}.{$diode}:ndiode tphp=0.0014113
-    end
-    altermod {$dut}.{$pad}.xdsec_up:pdiode fcs=$&fcs_pd2nw
-  end
-  foreach pad xwellp xwelln
-    altermod {$dut}.{$pad}.xd1_pw:diodeint fcs=$&fcs_pw2dn
-    altermod {$dut}.{$pad}.xd3_pw:diodeint fcs=$&fcs_pw2dn
-    altermod {$dut}.{$pad}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=$&fcs_ps2dn
-    altermod {$dut}.{$pad}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=$&fcs_ps2dn
-    altermod {$dut}.{$pad}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=$&fcs_ps2dn
-  end
-end
+* apply the kit diode workarounds
+set duts = ( x100n x1u x10u )
+source $ROOT/benches/kit_diodes.ctl
 
 * start every node at 0 V, as in an unpowered part
 tran 5n 15.2u 0 5n uic

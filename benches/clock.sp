@@ -1,5 +1,6 @@
 * despadrx clock bench
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 .param vcm=1.1
@@ -29,22 +30,14 @@ Xdut padp padn clkout atbp atbn tm1 tm0 vdd 0 despadrx
 .control
 set num_threads=1
 
-* zero the series resistance of the well diodes
-* The kit gives them about 1e-11 ohm at these areas, and the internal node stalls the
-* transient at ss, 105 C and 1.3 V common mode once D1's well junction nears zero bias.
-foreach dut xdut
-  foreach wells xwellp xwelln
-    altermod {$dut}.{$wells}.xd1_pw:diodeint rs=0
-    altermod {$dut}.{$wells}.xd3_pw:diodeint rs=0
-    altermod {$dut}.{$wells}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$wells}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$wells}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  end
-end
+* apply the kit diode workarounds
+set duts = ( xdut )
+source $ROOT/benches/kit_diodes.ctl
 
 * take saturation margins where both pads sit at the common mode
 * The sines start at their zero crossing, so this operating point is the balanced
-* input that every edge passes through.
+* input that every edge passes through. The first pair is inside the drawn core, whose
+* extracted devices are renumbered, so its margin and gain come from the stage1 bench.
 op
 let sat_tail1_v = v(xdut.tail1) - @m.xdut.xfront.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_tail2_v = v(xdut.xgain.tail) - @m.xdut.xgain.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
@@ -53,12 +46,10 @@ let sat_mirror_n1_v = v(xdut.xmirror.mirror) - v(xdut.xmirror.tail) - @m.xdut.xm
 let sat_mirror_n2_v = v(xdut.s3) - v(xdut.xmirror.tail) - @m.xdut.xmirror.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sat_mirror_p1_v = v(vdd) - v(xdut.xmirror.mirror) - abs(@m.xdut.xmirror.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_mirror_p2_v = v(vdd) - v(xdut.s3) - abs(@m.xdut.xmirror.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_pair1_v = v(xdut.s1n) - v(xdut.tail1) - @m.xdut.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vdsat_tail1_v = @m.xdut.xfront.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
-let gain1 = @m.xdut.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] * (v(vdd) - v(xdut.s1n)) / @m.xdut.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 print sat_tail1_v sat_tail2_v sat_tail3_v
 print sat_mirror_n1_v sat_mirror_n2_v sat_mirror_p1_v sat_mirror_p2_v
-print sat_pair1_v vdsat_tail1_v gain1
+print vdsat_tail1_v
 let supply_level = v(vdd)
 set supply_voltage = "$&supply_level"
 

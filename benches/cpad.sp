@@ -1,5 +1,6 @@
 * despadrx pad capacitance at 1 GHz
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 .param vcm=1.1
@@ -30,6 +31,10 @@ Xdut padp padn clkout atbp atbn tm1 tm0 vdd 0 despadrx
 
 .control
 set num_threads=1
+
+* apply the kit diode workarounds
+set duts = ( xdut )
+source $ROOT/benches/kit_diodes.ctl
 
 * mark every figure unset, since a failed analysis keeps old values
 foreach name mupp_v mdnp_v mupn_v mdnn_v cpad_p_ff cpad_n_ff

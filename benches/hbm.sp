@@ -1,5 +1,6 @@
 * despadrx 2 kV HBM, pad to VSS, unpowered
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 * One instance per zap: positive and negative on PADP, then on PADN. Each zapped part has
@@ -59,32 +60,9 @@ foreach zap pos_p neg_p pos_n neg_n
   let pad_$zap = 1e30
 end
 
-* Zero the series resistance of the well diodes. The kit gives them about 1e-11 ohm at these
-* areas, and its internal node stalls the transient while the unpowered wells sit at zero bias.
-foreach dut xpos_p xneg_p xpos_n xneg_n
-  foreach pad xwellp xwelln
-    altermod {$dut}.{$pad}.xd1_pw:diodeint rs=0
-    altermod {$dut}.{$pad}.xd3_pw:diodeint rs=0
-    altermod {$dut}.{$pad}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$pad}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$pad}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  end
-end
-
-* Move the sidewall knee of every pw2nd diode from 0.1 V to about 0.42 V forward. This ngspice
-* starts the forward sidewall charge from the bottom junction's constant, so the charge steps
-* by about 1 fC at the knee, and the transient stops when a mid node settles through it as the
-* rails collapse. Scaling php and tphp by 1.1486 makes the two constants agree at every
-* temperature, and with mjsw at 0.0009 the sidewall capacitance moves by less than 0.3 %.
-* altermod takes one parameter a call.
-foreach dut xpos_p xneg_p xpos_n xneg_n
-  foreach pad xesdp xesdn
-    foreach diode xd1 xd2 xd3 xd4 xdsec_dn
-      altermod {$dut}.{$pad}.{$diode}:ndiode php=0.83733
-      altermod {$dut}.{$pad}.{$diode}:ndiode tphp=0.0014113
-    end
-  end
-end
+* apply the kit diode workarounds
+set duts = ( xpos_p xneg_p xpos_n xneg_n )
+source $ROOT/benches/kit_diodes.ctl
 
 tran 0.2n 1u uic
 

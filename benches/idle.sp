@@ -1,5 +1,6 @@
 * despadrx idle supply current
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 .param vcm=1.1
@@ -39,18 +40,9 @@ Xdown padp_down padn_down clkout_down atbp_down atbn_down tm1_down tm0_down vdd_
 .control
 set num_threads=1
 
-* zero the series resistance of the well diodes
-* The kit gives them about 1e-11 ohm at these areas, and the internal node stalls the
-* transient at ss, 105 C and 1.3 V common mode once D1's well junction nears zero bias.
-foreach dut xleak xdown
-  foreach wells xwellp xwelln
-    altermod {$dut}.{$wells}.xd1_pw:diodeint rs=0
-    altermod {$dut}.{$wells}.xd3_pw:diodeint rs=0
-    altermod {$dut}.{$wells}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$wells}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-    altermod {$dut}.{$wells}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  end
-end
+* apply the kit diode workarounds
+set duts = ( xleak xdown )
+source $ROOT/benches/kit_diodes.ctl
 
 * settle, then average over the last 100 ns of 400 ns
 * Idle currents come from a settled transient because a failed operating point

@@ -1,5 +1,6 @@
 * despadrx pad and clamp leakage
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 .param vdd=1.98
@@ -35,15 +36,9 @@ foreach name ip_low ip_high in_low in_high iclamp_avg mupp_v mdnp_v mupn_v mdnn_
   let $name = 1e30
 end
 
-* Zero the series resistance of the well diodes. The kit gives them about 1e-11 ohm at these
-* areas, and its internal node stalls the transient once D1's well junction nears zero bias.
-foreach wells xwellp xwelln
-  altermod xdut.{$wells}.xd1_pw:diodeint rs=0
-  altermod xdut.{$wells}.xd3_pw:diodeint rs=0
-  altermod xdut.{$wells}.xd12_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  altermod xdut.{$wells}.xd3_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  altermod xdut.{$wells}.xd4_dn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-end
+* apply the kit diode workarounds
+set duts = ( xdut )
+source $ROOT/benches/kit_diodes.ctl
 
 tran 10n 25u
 

@@ -1,5 +1,6 @@
 * despadrx offset test
 
+.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/despadrx.spice
 
 .param vcm=1.1
@@ -39,6 +40,10 @@ Xdut padp padn clkout atbp atbn tm1 tm0 vdd 0 despadrx
 
 .control
 set num_threads=1
+
+* apply the kit diode workarounds
+set duts = ( xdut )
+source $ROOT/benches/kit_diodes.ctl
 save v(atbp) v(padp) v(padn) v(vdd)
 tran 50n 2.002m 0 0.5u
 

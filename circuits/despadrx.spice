@@ -14,13 +14,29 @@ Cpadp padp_core VSS 7.3f $ 80 um2 and 48 um of met3 edge
 Rpadn PADN padn_core sky130_fd_pr__res_generic_m3 w=4 l=20
 Cpadn padn_core VSS 7.3f $ 80 um2 and 48 um of met3 edge
 
-* pad networks and their isolated wells
-Xesdp padp_core inp mupp mdnp vdd_esd vss_esd esd_network
-Xwellp padp_core mupp mdnp vdd_esd vss_esd esd_wells
-Xesdn padn_core inn mupn mdnn vdd_esd vss_esd esd_network
-Xwelln padn_core mupn mdnn vdd_esd vss_esd esd_wells
+* drawn core: both pad networks and the first input pair
+Xcore padp_core padn_core inp inn mupp mdnp mupn mdnn s1n s1p tail1 vdd_stack vss_stack vdd_sec vss_sec VSS core
 
-* zap-path rail metal, kept at the core's ports so that it stays when the core is drawn
+* what the core's extraction can't see
+* Magic extracts no isolated-well junction and gives resistor poly no capacitance.
+Xwellp padp_core inp mupp mdnp vdd_stack vss_stack vss_sec esd_wells
+Xwelln padn_core inn mupn mdnn vdd_stack vss_stack vss_sec esd_wells
+
+* diode on-resistance, estimated from the drawn geometry
+* Primary diode: spreading through 0.27 um of p-well (3.8 kohm/sq) along its 85 um of finger
+* edge gives 12 ohm at low injection, which high injection at ampere currents lowers by an
+* order of magnitude. The kit's characterised ESD n+/p-well diode has 1.11 ohm in series.
+* Taken at 1.2 ohm for 90 um of perimeter, plus 0.75 ohm for the drawn strips and their
+* contacts (about 22 mA a cut on the cathode), that is 2 ohm a diode and 4 ohm a stack of two.
+* Secondary diodes: about 1 mA, so no high injection. Spreading through 0.5 um of well along
+* 10 um of edge gives 48 ohm in n-well (0.95 kohm/sq) and 190 ohm in p-well (3.8 kohm/sq).
+* Both pads share each port, and only one pad is zapped at a time.
+Rstack_up vdd_stack vdd_esd 4 $ D1 and D2 in series
+Rstack_dn vss_stack vss_esd 4 $ D3 and D4 in series
+Rsec_up vdd_sec vdd_esd 50 $ secondary p+/n-well diode
+Rsec_dn vss_sec vss_esd 190 $ secondary n+/p-well diode
+
+* zap-path rail metal, kept at the core's ports because extraction gives no wire resistance
 * 0.15 ohm from the networks to the clamp and 0.15 ohm from the clamp to the VSS pin
 Rvdd_esd vdd_esd vdd_clamp sky130_fd_pr__res_generic_m4 w=20 l=64
 Rvss_esd vss_esd vss_clamp sky130_fd_pr__res_generic_m4 w=20 l=20
@@ -30,13 +46,13 @@ Rvss_pin VSS vss_clamp sky130_fd_pr__res_generic_m4 w=20 l=64
 * rail clamp
 Xclamp vdd_clamp vss_clamp rail_clamp
 
-* gate wiring behind the series resistors, 30 um of 0.5 um met1
-Cinp inp VSS 8.6f $ 15 um2 and 61 um of met1 edge
-Cinn inn VSS 8.6f $ 15 um2 and 61 um of met1 edge
+* gate wiring from the core to the test switches, 10 um of 0.5 um met1
+* The wiring inside the core comes from its extraction.
+Cinp inp VSS 3.0f $ 5 um2 and 21 um of met1 edge
+Cinn inn VSS 3.0f $ 5 um2 and 21 um of met1 edge
 
 * receiver
 Xbias nbias rx_en rx_en_b VDD VSS rx_bias
-Xpair inp inn s1n s1p tail1 VSS rx_input_pair
 Xfront s1n s1p tail1 nbias VDD VSS rx_front
 Xgain s1p s1n s2p s2n nbias VDD VSS rx_gain_stage
 Xmirror s2p s2n s3 nbias rx_en VDD VSS rx_mirror_stage

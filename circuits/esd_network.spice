@@ -1,9 +1,11 @@
 * Pad ESD network
 
-.subckt esd_network PAD IN MUP MDN VDD VSS
+.subckt esd_network PAD IN MUP MDN VDD VSS VDD_SEC VSS_SEC
 
 * The kit's diode series resistance, divided by an area in um2, comes out near 5e-11 ohm.
 * Its conductance swamps nA currents in the matrix, so every diode here sets rs_int=0.
+* The primary stacks tie to VDD and VSS, the secondary pair and the bleeders to VDD_SEC
+* and VSS_SEC, so that each path's on-resistance can sit at its own port.
 
 * upper stack, pad to VDD
 XD1 PAD MUP sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=0 $ five 0.5 x 8.5 um fingers, 90 um carries 1.33 A
@@ -16,16 +18,15 @@ XD4 MDN PAD sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=0 $ same f
 * mid-node bleeders
 * Keep L under 4 um. The longer pfet_01v8 bins stall the HBM transient once the drain
 * junction is forward-biased, and the nfet_01v8 bin at L = 20 um has no operating point at ss, 105 C.
-XMbleed_up MUP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 70 to 170 kohm, far above 1/(w C) at 1 GHz
-XMbleed_dn MDN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 18 to 55 kohm, far above 1/(w C) at 1 GHz
+XMbleed_up MUP VSS_SEC VDD_SEC VDD_SEC sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 70 to 170 kohm, far above 1/(w C) at 1 GHz
+XMbleed_dn MDN VDD_SEC VSS_SEC VSS_SEC sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 18 to 55 kohm, far above 1/(w C) at 1 GHz
 
-* series resistor with its poly-to-substrate capacitance split over both ends
-XRs PAD IN sky130_fd_pr__res_generic_po w=1 l=68.5 $ 3.5 kohm, bounds the gate load seen at 1 GHz to 23 fF
-XCs_pad PAD VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=34.25
-XCs_in IN VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=34.25
+* series resistor
+* Its poly-to-substrate capacitance is no layout device, so its estimate sits in the top level.
+XRs PAD IN sky130_fd_pr__res_generic_po w=1 l=48 $ 2.4 kohm, keeps the gate pole above 400 MHz with the wider pair
 
 * secondary pair at the gates
-XDsec_dn VSS IN sky130_fd_pr__diode_pw2nd_05v5 area=5.25 perim=10 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a negative zap
-XDsec_up IN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.25 perim=10 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a positive zap
+XDsec_dn VSS_SEC IN sky130_fd_pr__diode_pw2nd_05v5 area=5.25 perim=10 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a negative zap
+XDsec_up IN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 area=5.25 perim=10 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a positive zap
 
 .ends esd_network

@@ -1,22 +1,28 @@
-* Isolated wells of one pad network
+* Isolated wells and resistor poly of one pad network
 
-.subckt esd_wells PAD MUP MDN VDD VSS
+.subckt esd_wells PAD IN MUP MDN VDD VSS SUB
 
-* Each diode sits in a 9 x 9 um p-well (81 um2, 36 um) inside an n-well ring.
-* A single deep n-well with its ring is 12 x 12 um (144 um2, 48 um).
-* Area is in um2 and perimeter in um under perim=, which this simulator reads as the kit intends.
+* Sizes are the drawn ones, in um2 under area= and um under perim=, which this simulator
+* reads as the kit intends. A test holds them to the core's GDS.
+* Every stack diode sits in a 7.18 x 9.78 um isolated p-well. VSS is D3's p-well, the lower
+* stack's ground, and SUB is the substrate of the ESD half.
 
-* D1 and D2 share one 23 x 12 um deep n-well on MUP
+* D1 and D2 share one 17.27 x 11.84 um deep n-well on MUP
 * D2's p-well is MUP too, so it has no well junction of its own.
-XD1_pw PAD MUP sky130_fd_pr__model__parasitic__diode_pw2dn area=81 perim=36 $ D1 p-well on the pad
-XD12_dn VSS MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=276 perim=70 $ shared deep n-well, 23 x 12 um
+XD1_pw PAD MUP sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D1 p-well on the pad
+XD12_dn SUB MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=204.48 perim=58.22 $ shared deep n-well
 
-* D3 in its own deep n-well on VDD
-XD3_pw VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=81 perim=36 $ D3 p-well on VSS
-XD3_dn VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=144 perim=48 $ deep n-well, 12 x 12 um
+* D3 in its own 9.24 x 11.84 um deep n-well on VDD
+XD3_pw VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D3 p-well on VSS
+XD3_dn SUB VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
 
-* D4 in its own deep n-well tied to its p-well on MDN
+* D4 in its own 9.24 x 11.84 um deep n-well tied to its p-well on MDN
 * The tie removes D4's well junction and the NPN whose emitter would be the pad.
-XD4_dn VSS MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=144 perim=48 $ deep n-well, 12 x 12 um
+XD4_dn SUB MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+
+* R_S poly to substrate, split over both ends
+* Magic gives resistor poly no capacitance, and cap_p2ps is no layout device.
+XCs_pad PAD SUB sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=24 $ pad half of the drawn 48 um
+XCs_in IN SUB sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=24 $ gate half of the drawn 48 um
 
 .ends esd_wells

@@ -2,12 +2,16 @@
 
 .subckt rx_input_pair INP INN DRAINP DRAINN TAIL VSS
 
-* matched pair, common centroid ABBA ABBA
-XM1 DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ WL of 12.8 um2 for 2.15 mV pair sigma
-XM2 DRAINN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ WL of 12.8 um2 for 2.15 mV pair sigma
+* matched pair, drawn in two rows ABBA and BAAB
+* The drains sit at the row ends and in the middle of the other row, since the strips
+* between A and B fingers can only be the common source.
+XM1 DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.8 nf=4 ad=6.96 as=4.64 pd=41.74 ps=33.16 $ WL of 25.6 um2 for 1.5 mV pair sigma
+XM2 DRAINN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.8 nf=4 ad=6.96 as=4.64 pd=41.74 ps=33.16 $ WL of 25.6 um2 for 1.5 mV pair sigma
 
-* end dummies, tied off
-XMdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger at each row end
-XMdummy2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger at each row end
+* end dummies, one at each end of both rows
+XMdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdummy2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdummy3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdummy4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends rx_input_pair

@@ -34,6 +34,15 @@ proc write_deck {path settings extra stop} {
     set text [string map [list {$ROOT} $root] [read $handle]]
     close $handle
 
+    # Apply the case's own edits to the bench text
+    if {[dict exists $settings replace]} {
+        set edited [string map [dict get $settings replace] $text]
+        if {$edited eq $text} {
+            error "the case's edits changed nothing in the bench"
+        }
+        set text $edited
+    }
+
     # Cut the transient short when asked
     if {$stop ne ""} {
         if {[regsub -line -nocase {^(\s*tran\s+\S+\s+)\S+} $text "\\1$stop" text] != 1} {
