@@ -1,28 +1,56 @@
 # despadrx
 
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 CONFIG := signoff/despadrx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test signoff check lock clean
+.PHONY: all sim layout picture extracted test signoff check crossings lock clean
 
 all: check
 
 # whole circuit at one corner, all its figures
-sim:
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) clock --corner $(CORNER)
 
-test:
+# drawn core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
+	  || { cat build/layout/core.log; exit 1; }
+	test -s $@
+
+# picture of the drawn core, committed as doc/core_layout.png
+picture: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+# core netlist for simulation: Magic's extraction with the kit diodes named
+extracted: build/core/core.spice
+
+build/core/core.spice: build/layout/core.gds scripts/core_netlist.tcl $(wildcard circuits/*.spice)
+	$(SIGNOFF) extract -D core_netlist= signoff/despadrx_core.toml core
+	mkdir -p build/core
+	tclsh scripts/core_netlist.tcl circuits build/extracted/core.spice $@
+
+test: extracted
 	tclsh tests/run.tcl
 
-signoff:
+signoff: extracted
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
 
 check: test signoff
+
+# crossing corners, outside CI
+crossings: extracted
+	$(SIGNOFF) run crossings/despadrx_crossings.toml --only spec -v
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,18 @@
+* core, extraction case with diodes in pieces and out of order
+.subckt core PADP PADN INP INN MUPP MDNP MUPN MDNN DRAINP DRAINN TAIL VDD_ESD VSS_ESD VDD_SEC VSS_SEC VSS
+X0 PADP MUPP sky130_fd_pr__diode_pw2nd_05v5 perim=40 area=10
+X1 MUPP VDD_ESD sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X2 PADP MUPP sky130_fd_pr__diode_pw2nd_05v5 perim=50 area=11.25
+X3 VSS_ESD MDNP sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X4 MDNP PADP sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X5 VSS_SEC INP sky130_fd_pr__diode_pw2nd_05v5 perim=10 area=5.25
+X6 INP VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 perim=10 area=5.25
+X7 PADN MUPN sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X8 MUPN VDD_ESD sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X9 VSS_ESD MDNN sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X10 MDNN PADN sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
+X11 VSS_SEC INN sky130_fd_pr__diode_pw2nd_05v5 perim=10 area=5.25
+X12 INN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 perim=10 area=5.25
+X13 DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=1.16 ps=8.29 w=8 l=0.8
+Cw0 PADP VSS 1e-15
+.ends core

@@ -1,0 +1,125 @@
+#!/usr/bin/env tclsh
+# Simulated core netlist
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root tests common.tcl]
+
+# Run the naming script and return its exit code and the netlist it wrote
+proc name_diodes {extracted output} {
+    set code 0
+    if {[catch {exec tclsh scripts/core_netlist.tcl circuits $extracted $output 2>@1} message options]} {
+        set code 1
+        puts "  [lindex [regexp -inline -line {^.*error:.*$} $message] 0]"
+    }
+    set text ""
+    if {$code == 0} {
+        set handle [open $output]
+        set text [read $handle]
+        close $handle
+    }
+    return [list $code $text]
+}
+
+# Read every kit diode of a netlist as name -> parameters
+proc kit_diodes {text} {
+    set diodes [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(X\S+) .*sky130_fd_pr__diode_\S+(.*)$} $line -> name parameters]} {
+            dict set diodes $name [string trim $parameters]
+        }
+    }
+    return $diodes
+}
+
+set folder [scratch_folder core_netlist]
+
+# Find the netlist that the whole-circuit configuration simulates
+puts "case: simulated_core_rs_int"
+if {[catch {
+    set handle [open signoff/despadrx.toml]
+    set configuration [read $handle]
+    close $handle
+    if {![regexp -line {^extracted = "([^"]+)"} $configuration -> simulated]} {
+        error "signoff/despadrx.toml names no extracted netlist"
+    }
+    puts "  reading $simulated"
+    if {![file isfile $simulated]} {
+        error "$simulated is missing; make extracted writes it"
+    }
+    set handle [open $simulated]
+    set diodes [kit_diodes [read $handle]]
+    close $handle
+    if {[dict size $diodes] == 0} {
+        error "no kit diode in $simulated"
+    }
+    dict for {name parameters} $diodes {
+        if {![regexp {(^|\s)rs_int=0(\s|$)} $parameters]} {
+            error "$name lacks rs_int=0: $parameters"
+        }
+        if {![regexp {^X\w+\.X\w+$} $name]} {
+            error "$name has no schematic name"
+        }
+    }
+    puts "  [dict size $diodes] kit diodes, each with its schematic name and rs_int=0"
+} message]} {
+    report simulated_core_rs_int $message
+} else {
+    report simulated_core_rs_int ""
+}
+
+# Merge split fingers and name every diode of a known extraction
+puts "case: known_extraction"
+if {[catch {
+    lassign [name_diodes tests/cases/core_extracted.spice [file join $folder known.spice]] code text
+    if {$code != 0} {
+        error "the script refused a good extraction"
+    }
+    set diodes [kit_diodes $text]
+    expect_value diode_count [dict size $diodes] 12 0
+    set d1 [dict get $diodes Xesdp.XD1]
+    regexp {area=(\S+)} $d1 -> area
+    regexp {perim=(\S+)} $d1 -> perim
+    expect_value xesdp_xd1_area $area 21.25 0.001
+    expect_value xesdp_xd1_perim $perim 90 0.001
+    if {![regexp -line {^Xesdp\.XD1 PADP MUPP sky130_fd_pr__diode_pw2nd_05v5 } $text]} {
+        error "Xesdp.XD1 is not from PADP to MUPP"
+    }
+    if {![regexp -line {^Xesdn\.XDsec_up INN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 } $text]} {
+        error "Xesdn.XDsec_up is missing or turned round"
+    }
+    if {![regexp -line {^X13 DRAINP INP TAIL VSS } $text] || ![regexp -line {^Cw0 PADP VSS } $text]} {
+        error "a line that is no kit diode was not passed through"
+    }
+} message]} {
+    report known_extraction $message
+} else {
+    report known_extraction ""
+}
+
+# Refuse extractions that do not fit the schematic, and missing or garbled files
+set handle [open tests/cases/core_extracted.spice]
+set good [read $handle]
+close $handle
+foreach {case text} [list \
+        turned_diode [string map {"X6 INP VDD_SEC" "X6 VDD_SEC INP"} $good] \
+        missing_diode [regsub -line {^X12 .*$} $good ""] \
+        garbled_diode [string map {"perim=10 area=5.25\nX7" "perim=ten area=5.25\nX7"} $good] \
+        two_subcircuits "$good\n.subckt other A B\n.ends other\n" \
+        missing_file ""] {
+    puts "case: $case"
+    set path [file join $folder $case.spice]
+    if {$case ne "missing_file"} {
+        if {$text eq $good} {
+            error "case $case did not change the extraction"
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    lassign [name_diodes $path [file join $folder $case.out.spice]] code text
+    report $case [expr {$code != 0 ? "" : "the script accepted it"}]
+}
+
+file delete -force $folder
+exit [expr {$failures > 0}]
