@@ -88,3 +88,63 @@ Second review
      - HBM once the core is drawn. Magic's capacitance extraction gives no wire resistance, so zap-path resistors removed from inside the core would not come back, and a gate voltage of 4.03 V would read as 3.63 V.
      - Every zap-path metal resistor is placed in the top netlist at the core's ports, and only estimated capacitors are removed when the core is drawn.
      - rows hbm_pos_p, hbm_neg_p, hbm_pos_n, hbm_neg_n, run on the top netlist that keeps those resistors
+
+Review of the first landing
+---------------------------
+
+The landed schematic was read device by device and run whole on a clean clone before the core was drawn. Every locked row with a bench was met at the four corners. The cases below were found on top of that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - tt, 30 fixed-seed mismatch samples of the clock bench. The duty cycle spread with a sigma of 1.0 to 1.3 % depending on the draw, so a sample at three sigma shows more than 3 % of duty-cycle distortion although the static offset sigma was only 2.0 mV. Runs with mismatch in one block at a time put most of it on the first pair (1.04 %), then the output buffer (0.48 %), the second stage (0.34 %), the mirror stage (0.30 %) and the first-stage loads (0.17 %).
+     - First pair widened to 32/0.8, R_S cut to 2.4 kohm to keep the gate pole, every output buffer device doubled, and the mirror stage run at 300 uA so that its output slews fast enough into the larger buffer at every corner. On the extracted core the duty sigma is 0.92 % and the worst sample 1.87 %. The 0.8 % target stays a stretch row after four recorded attempts, listed in the note on the duty spread.
+     - locked row dcd_mismatch; stretch row duty_sigma
+   * - L2
+     - high
+     - The core drawn and extracted. Magic extracts no isolated-well or deep n-well junction, so the extracted core alone drops D1's p-well junction on the pad and the deep n-well junctions on MUP and MDN.
+     - esd_wells stays a schematic block beside the drawn core, with the drawn areas and perimeters.
+     - test drawn_wells, which measures the wells in the core's GDS and fails beyond 2 %; rows pad_cap_p, pad_cap_n, core_pad_cap_p
+   * - L3
+     - medium
+     - LVS and extraction of the core. The cap_p2ps estimates of R_S's poly are no layout device, and Magic gives resistor poly no capacitance.
+     - The estimates moved from esd_network into esd_wells, sized from the drawn resistor length, which the same test holds to the GDS.
+     - LVS of the core; test drawn_wells
+   * - L4
+     - high
+     - Every bench on the extracted core. The extracted kit diodes carry only area and perimeter, so they lose rs_int=0 and the leak and HBM stalls come back, and the renumbered devices leave the workarounds with nothing to alter.
+     - The core is simulated from the project's own netlist, made by make extracted from Magic's, with each diode's fingers merged, its schematic name given and rs_int=0 set. The diode workarounds are one script that every bench sources, and an altermod that finds nothing is an ngspice error, which voids the run.
+     - tests core_netlist and kit_diodes; every bench at every corner
+   * - L5
+     - low
+     - Positive and negative zaps. The primary diodes had no series resistance in the model and the secondary diodes none either, so the pad voltage was optimistic.
+     - On-resistance estimates from the drawn geometry (3 ohm a stack, 50 and 190 ohm for the secondary diodes) sit in the zap path at the core's ports, where the primary stacks and the secondary pair now have rails of their own. The HBM bench prints the pad voltage.
+     - rows hbm_pos_p, hbm_neg_p, hbm_pos_n, hbm_neg_n
+   * - L6
+     - high
+     - The drawn core's two grounds. The ESD networks' substrate taps and the pair's both touch the substrate, so Magic would join them.
+     - The ESD half is drawn under the kit's substrate-isolation marker, so its substrate is the net VSS_SEC, apart from the receiver's VSS.
+     - signoff extract of the core (no short); LVS
+   * - L7
+     - high
+     - The clock bench on the extracted core read operating-point probes of the first pair, whose devices are renumbered.
+     - Whole-circuit benches probe only devices outside the core. The pair's margin and gain come from the stage1 bench, which runs the pair's schematic.
+     - rows stage1_pair_margin and stage1_tail_margin; clock bench at every corner
+   * - L8
+     - medium
+     - The planned model fault, a test-switch enable tied on in mission mode, moves the delay by only 6 to 8 %.
+     - A top-level slip with a large and certain effect that no block simulation sees, such as the second stage's outputs crossed on their way to the mirror stage. Planned with the model.
+     - pending: fault_model_delay
+   * - L9
+     - medium
+     - The decoder through the stock flow. Seven cells leave a core too small for the grid's strap pairs, so power-grid generation stops.
+     - The flow script fixes the floorplan at about 50 x 50 um and times the paths with a virtual clock. Planned with the decoder's RTL.
+     - pending: flow rows

@@ -2,54 +2,65 @@
 
 despadrx is an ESD-protected differential reference-clock input for the SerDes of a SKY130 chip. It takes a 250 MHz clock of 200 mVppd at a common mode of 0.9 to 1.3 V from two low-capacitance pads and delivers a CMOS clock (CLKOUT) with low duty-cycle distortion into 50 fF. Each pad is protected by two stacks of two n+/p-well diodes, one stack to each rail. Every diode sits in its own isolated p-well over deep n-well, so a stack presents roughly half the capacitance of a single diode while every diode still conducts forward during a zap. A series poly resistor and a small secondary diode pair protect the receiver gates, and an RC-triggered NMOS clamp carries the zap current between the rails.
 
+The drawn core holds both pad networks and the first input pair, a common-centroid pair in two rows (ABBA and BAAB) with a dummy at each row end. Everything else is a schematic.
+
 ```
-              bond pad (50 fF, outside)
-PADP ──┬─ esd_network ─ INP ──┬──────────────────────────────┐
-       │  D1 D2 up, D3 D4 down├─ test_switch ─ ATBP           │
-       │  R_S, secondary pair │                        rx_input_pair ─ rx_gain_stage ─ rx_mirror_stage ─ out_buffer ─ CLKOUT
-PADN ──┴─ esd_network ─ INN ──┼─ test_switch ─ ATBN           │      + rx_front                                        │
-                              └──────────────────────────────┘                                        test_switch ─ ATBP
-TM[1:0] ─ mode_decoder ─ receiver and switch enables          rx_bias ─ tails          rail_clamp between VDD and VSS
+                 bond pad (50 fF, outside)
+        ┌───────────── core (drawn) ─────────────┐
+PADP ───┤ esd_network ─ INP ─┐                   │
+        │  D1 D2 up, D3 D4   ├─ rx_input_pair ───┼─ rx_front ─ rx_gain_stage ─ rx_mirror_stage ─ out_buffer ─ CLKOUT
+PADN ───┤ esd_network ─ INN ─┘                   │                                                              │
+        └───┬────────┬───────────────────────────┘                                               test_switch ─ ATBP
+            │        └ INP, INN ─ test_switch ─ ATBP, ATBN
+            └ esd_wells (isolated-well junctions and R_S poly, not extracted), diode and rail resistance
+TM[1:0] ─ mode_decoder ─ receiver and switch enables      rx_bias ─ tails      rail_clamp between VDD and VSS
 ```
 
 ## Results
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). Rows that are not met or not built stand in signoff/pending with their reason.
 
-Every figure in this table comes from one run of `signoff run signoff/despadrx.toml` (the test command below) on the schematic, with kit devices, junction areas and estimated wire loads. The "tt" column is the typical corner, the largest value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
+Every figure in the two tables below comes from one run of `signoff run signoff/despadrx.toml` (part of the test command below) on 2026-12-23, on the commit that carries this README. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
-| function_tt: output periods in the last 20 input periods, vcm 1.1 V | 20 | 20 | 20 (tt) | clock | schematic |
-| function_corners: the same at vcm 0.9 and 1.3 V | 20 | 20 | 20 (every corner) | clock | schematic |
-| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 81.7 fF | 89.9 fF (ss_hot, vcm 1.3 V) | cpad | schematic |
-| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 81.0 fF | 89.9 fF (ss_hot, vcm 1.3 V) | cpad | schematic |
-| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 81.7 fF | 89.9 fF (ss_hot, vcm 1.3 V) | cpad | schematic |
-| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 3.05 V | 3.21 V (ss_hot) | hbm | schematic |
-| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 0.89 V | 0.96 V (ss_cold) | hbm | schematic |
-| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 3.05 V | 3.21 V (ss_hot) | hbm | schematic |
-| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 0.89 V | 0.96 V (ss_cold) | hbm | schematic |
-| leak_pad_p: into PADP's network in leakage test | at most 100 nA | 0.43 nA | 0.60 nA (ff) | leak | schematic |
-| leak_pad_n: into PADN's network in leakage test | at most 100 nA | 0.39 nA | 0.39 nA (ff) | leak | schematic |
-| leak_clamp: through the rail clamp | at most 5 uA | 0.038 uA | 0.051 uA (ff) | leak | schematic |
-| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 2.03 mV | (tt only) | offset | schematic |
-| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.27 % | 1.17 % (ss_cold, vcm 1.3 V) | clock | schematic |
-| power: at typical | at most 3 mW | 1.03 mW | (tt only) | clock | schematic |
+| function_tt: output periods in the last 20 input periods, vcm 1.1 V | 20 | 20 | 20 (tt) | clock | extracted core |
+| function_corners: the same at vcm 0.9 and 1.3 V | 20 | 20 | 20 (every corner) | clock | extracted core |
+| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 115.7 fF | 122.2 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
+| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 115.3 fF | 122.5 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
+| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 115.7 fF | 122.5 fF (ss_hot, vcm 1.3 V), missed | cpad | extracted core |
+| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 3.29 V | 3.44 V (ss_hot) | hbm | extracted core |
+| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 1.09 V | 1.13 V (ss_cold) | hbm | extracted core |
+| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 3.29 V | 3.44 V (ss_hot) | hbm | extracted core |
+| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 1.09 V | 1.13 V (ss_cold) | hbm | extracted core |
+| leak_pad_p: into PADP's network in leakage test | at most 100 nA | 0.42 nA | 0.60 nA (ff_hot) | leak | extracted core |
+| leak_pad_n: into PADN's network in leakage test | at most 100 nA | 0.39 nA | 0.39 nA (ff_hot) | leak | extracted core |
+| leak_clamp: through the rail clamp | at most 5 uA | 0.038 uA | 0.051 uA (ff_hot) | leak | extracted core |
+| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 1.58 mV | (tt only) | offset | extracted core |
+| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.46 % | 1.16 % (ss_cold, vcm 1.3 V) | clock | extracted core |
+| dcd_mismatch: the same in every one of 30 fixed-seed samples, vcm 1.1 V | at most 3 % | 1.87 % (sample 24) | (tt only) | clock | extracted core |
+| power: at typical | at most 3 mW | 1.30 mW | (tt only) | clock | extracted core |
+| core_pad_cap_p: the core's PADP port alone, 1 GHz (signoff/despadrx_core.toml) | at most 150 fF | 108.7 fF | 115.5 fF (ss_hot, vcm 1.3 V) | core_cap | extracted core |
 | model_delay: model against transistors | at most 10 % | not built | | model | pending |
 | logic_bench, logic_reset | 0 | not built | | logic | pending |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0, no violation | not built | | flow | pending |
 
-The project adds rows of its own for the modes with the receiver off and for the clamp's power-up.
+The project adds rows of its own for the first stage's headroom, for the modes with the receiver off, for the clamp's power-up and for the duty cycle's spread under mismatch.
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
-| idd_leak_test: supply current in leakage test | at most 10 uA | 0.002 uA | 0.37 uA (ff_hot) | idle | schematic |
-| idd_power_down: supply current in power-down | at most 10 uA | 0.002 uA | 0.37 uA (ff_hot) | idle | schematic |
-| clkout_leak_test, clkout_power_down: CLKOUT held low | within 0.1 V of VSS | 0.2 uV | 0.12 mV (ff_hot) | idle | schematic |
-| clamp_power_up_settled: clamp current after power-up | at most 5 uA | 0.005 uA | 0.054 uA (ff_hot) | clamp | schematic |
-| clamp_power_up_supply: supply shortfall after power-up | at most 10 mV | 0.54 mV | 0.72 mV (ff_hot) | clamp | schematic |
+| stage1_pair_margin: first pair above its saturation voltage | at least 0.1 V | 0.71 V | 0.52 V (ss_hot, vcm 1.3 V) | stage1 | schematic |
+| stage1_tail_margin: first tail above its saturation voltage | at least 0.05 V | 0.17 V | 0.16 V (ff_hot, vcm 0.9 V) | stage1 | schematic |
+| idd_leak_test: supply current in leakage test | at most 10 uA | 0.002 uA | 0.67 uA (ff_hot) | idle | extracted core |
+| idd_power_down: supply current in power-down | at most 10 uA | 0.003 uA | 0.67 uA (ff_hot) | idle | extracted core |
+| clkout_leak_test, clkout_power_down: CLKOUT held low | within 0.1 V of VSS | 0.2 uV | 0.12 mV (ff_hot) | idle | extracted core |
+| clamp_power_up_settled: clamp current after power-up | at most 5 uA | 0.005 uA | 0.054 uA (ff_hot) | clamp | extracted core |
+| clamp_power_up_supply: supply shortfall after power-up | at most 10 mV | 0.69 mV | 0.91 mV (ff_hot) | clamp | extracted core |
+| duty_sigma (stretch): sigma of the duty cycle over the 30 samples | at most 0.8 % | 0.92 %, missed | (tt only) | clock | extracted core |
 
-The specification asks for pad capacitance, offset and duty-cycle distortion on the extracted core. The core is not drawn yet, so these figures are from the schematic, and the extracted rows stand open in signoff/pending.
+The pad capacitance stretch rows and duty_sigma are missed and stand in signoff/pending. The note "Duty-cycle spread under mismatch" in doc/failures/ gives the four recorded attempts at the duty sigma. The first pad capacitance on the extracted core was 124.7 fF at tt, against 82 fF on the schematic, because the first ESD layout laid its cathode metal over its anode metal (note "ESD network wiring capacitance"). Extraction also gives the deep n-wells a linear capacitance to the substrate (28.0 fF on MUPP and 15.3 fF on MDNP), which esd_wells counts a second time as junctions. That overstates the pad capacitance, the conservative side, and it was left in.
+
+The crossing runs outside CI (slow and cold, fast and hot at the low supply, and passives against transistors) are recorded in doc/crossings.md. Every binding row is met there. The worst pad capacitance is 129.1 fF and the worst positive-zap gate voltage 3.45 V, both at ss with low resistors and capacitors at 105 C.
 
 ## Ports
 
@@ -73,16 +84,39 @@ The specification asks for pad capacitance, offset and duty-cycle distortion on 
 
 In leakage test a tester forces each ATB line and measures the current into the pad network behind the series resistor. The offset test procedure is given in doc/offset_test.md.
 
+## The drawn core
+
+layout/core.tcl draws the core in Magic from the kit's device generators (`make layout`, about 10 s) and writes build/layout/core.gds, which is never committed. The core is 67 x 76 um. doc/core_layout.png shows it, drawn by `make picture` from that GDS.
+
+![core layout](doc/core_layout.png)
+
+| Part | Drawn as |
+|---|---|
+| D1 to D4 | five 0.5 x 8.5 um n+ fingers each, in 7.18 x 9.78 um isolated p-wells, anode and cathode strips collected on opposite sides |
+| deep n-wells | one 17.27 x 11.84 um well for D1 and D2 on MUP, one 9.24 x 11.84 um well each for D3 (on VDD_ESD) and D4 (on MDN) |
+| R_S | three 1 x 16 um res_generic_po segments in series, 2.4 kohm |
+| secondary pair, bleeders | 1.5 x 3.5 um diodes, 0.42/3 um devices |
+| ESD half | under the kit's substrate-isolation marker, so its substrate is the net VSS_SEC, apart from the receiver's VSS |
+| first pair | 32/0.8 um a device, four 8 um fingers in two rows, A B B A over B A A B, one dummy at each row end, drains at the row ends and in the other row's middle |
+
+The primary stacks (VDD_ESD, VSS_ESD) and the secondary pair with the bleeders (VDD_SEC, VSS_SEC) have their own rails at the core's ports, so that the top level can place each path's on-resistance estimate beside the rail metal. Magic extracts no isolated-well or deep n-well junction and gives resistor poly no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The test drawn_wells measures the wells and the resistor in the GDS and fails when esd_wells differs by more than 2 %.
+
+Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and sets rs_int=0, as the schematic does. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
+
 ## Tools
 
-You need ngspice 45, Tcl 8.6, GNU make, patch and the SKY130 kit (sky130A) under PDK_ROOT. The project also needs `signoff`, the sign-off tool installed on this machine. It simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE), GNU make, patch and the SKY130 kit (sky130A) under PDK_ROOT. The project also needs `signoff`, the sign-off tool installed on this machine. It checks the core's DRC and LVS, simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at tt with the 250 MHz clock, printing every figure of the clock bench (`CORNER=ss_cold` picks another corner) |
+| `make layout` | draws the core into build/layout/core.gds |
+| `make extracted` | extracts the core into build/core/core.spice |
 | `make check` | the project's tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the crossing corners, outside CI (doc/crossings.md) |
+| `make picture` | doc/core_layout.png from the drawn core |
 
 `make check` is the test command that continuous integration runs.
 
@@ -90,9 +124,11 @@ You need ngspice 45, Tcl 8.6, GNU make, patch and the SKY130 kit (sky130A) under
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit per block and the top level, despadrx.spice |
-| benches/ | ngspice testbenches: clock, cpad, hbm, leak, offset, idle |
-| scripts/ | the clock bench's duty-cycle and period measurement |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement script and of the well model's units, test cases and planted faults |
-| doc/ | design review, offset test procedure and notes on design failures |
+| circuits/ | one subcircuit per block, the core (core.spice) and the top level (despadrx.spice) |
+| layout/ | the core's Magic script |
+| benches/ | ngspice testbenches (clock, cpad, hbm, leak, offset, idle, clamp, stage1, core_cap) and the diode workarounds that each sources |
+| scripts/ | the clock bench's duty-cycle measurement, the core netlist's naming, the well measurement and the layout picture |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the crossing-corner configuration, which CI does not run |
+| tests/ | tests of the measurements, the well units, the drawn wells and the core netlist, with test cases and planted faults |
+| doc/ | design review, offset test procedure, crossing results and notes on design failures |
