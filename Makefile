@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim layout picture extracted test signoff check crossings lock clean
+.PHONY: all sim layout picture extracted test signoff check crossings flow lock clean
 
 all: check
 
@@ -51,6 +51,10 @@ check: test signoff
 # crossing corners, outside CI
 crossings: extracted
 	$(SIGNOFF) run crossings/despadrx_crossings.toml --only spec -v
+
+# decoder through the stock flow, outside sign-off
+flow:
+	tclsh scripts/flow.tcl build/flow
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
