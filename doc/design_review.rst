@@ -48,8 +48,8 @@ First review
    * - R7
      - medium
      - The planted fault that must move a figure of the model. The model takes its parameters from block simulations of the same netlist, so a slip inside a block moves model and transistors together and model_delay stays met.
-     - The fault is a slip in the top netlist that the block simulations do not see (a switch enable tied on in mission mode), which moves the model's delay error past 10 %.
-     - a fault entry with fails = "spec:model_delay", planted once the model exists (listed as pending until then)
+     - The fault is a slip in the top netlist that the block simulations do not see. The switch enable first planned for it moves the delay too little (L8), so the second stage's outputs are crossed on their way to the mirror stage instead.
+     - fault mirror_inputs_crossed with fails = "spec:model_delay"
    * - R8
      - medium
      - Every corner, positive zap. With an initial condition but no uic, ngspice holds the 2 kV node through the operating point, where the inductor is a short and the trigger capacitor is open. The clamp stays off and VDD climbs to junction breakdown near 12 V.
@@ -141,10 +141,10 @@ The landed schematic was read device by device and run whole on a clean clone be
    * - L8
      - medium
      - The planned model fault, a test-switch enable tied on in mission mode, moves the delay by only 6 to 8 %.
-     - A top-level slip with a large and certain effect that no block simulation sees, such as the second stage's outputs crossed on their way to the mirror stage. Planned with the model.
-     - pending: fault_model_delay
+     - A top-level slip with a large and certain effect that no block simulation sees: the second stage's outputs crossed on their way to the mirror stage. CLKOUT inverts and its delay grows by about half a period, 60 % of delay error at tt.
+     - fault mirror_inputs_crossed; row model_delay
    * - L9
      - medium
      - The decoder through the stock flow. Seven cells leave a core too small for the grid's strap pairs, so power-grid generation stops.
-     - The flow script fixes the floorplan at about 50 x 50 um and times the paths with a virtual clock. Planned with the decoder's RTL.
-     - pending: flow rows
+     - scripts/flow.tcl fixes the die at 50 x 50 um with the core on the site grid, and flow/mode_decoder.sdc times the paths with a virtual clock and input and output delays. The grid error was reproduced with the flow's own floorplan first (note "Power grid too wide for the decoder's core").
+     - rows flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_violations

@@ -2,6 +2,8 @@
 
 `timescale 1ps / 1fs
 
+// The defaults are round figures for logic benches. The model bench sets every
+// parameter from block simulations at its corner.
 module despadrx #(
   // input network
   parameter real rs_pole_ps      = 240.0,  // R_S and the gate-side capacitance, pole time constant (ps)

@@ -103,9 +103,32 @@ The primary stacks (VDD_ESD, VSS_ESD) and the secondary pair with the bleeders (
 
 Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and sets rs_int=0, as the schematic does. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
 
+## The model
+
+model/despadrx.sv is a real-number SystemVerilog model of the receiver that Icarus runs. Its inputs are the two pad voltages as reals and TM1, TM0, and its outputs are CLKOUT, the receiver enable and the three switch states. It instantiates the decoder's RTL, so CLKOUT is held low in leakage test and power-down, and in offset test it reaches ATBP through the output switch.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| rs_pole_ps | ps | time constant of R_S with the capacitance behind it, a single pole from the pad differential to the gate differential |
+| offset_mv | mV | input-referred offset, the gate differential at which CLKOUT toggles |
+| front_rise_ps, front_fall_ps | ps | first stage, from the toggle point to its output's zero crossing |
+| gain_rise_ps, gain_fall_ps | ps | second stage, zero crossing to zero crossing |
+| mirror_rise_ps, mirror_fall_ps | ps | mirror stage, from its input's zero crossing to the buffer's switching point |
+| buffer_rise_ps, buffer_fall_ps | ps | output buffer into 50 fF, from its switching point to half the supply |
+
+The gate differential follows dv/dt = (vd - v) / rs_pole_ps, stepped exactly for pads that are linear between updates. CLKOUT rises the sum of the rise delays after v passes offset_mv upwards and falls the sum of the fall delays after it passes downwards, so the rise and fall sums set the duty-cycle distortion.
+
+The model bench (benches/model.tcl, bench `model`) derives every parameter at each corner from block simulations of the same netlists: the pad networks with the first stage behind them and the second stage as load, the second stage into the mirror stage, the mirror stage into the buffer, and the buffer into 50 fF and the output switch. Each block after the first is driven by the waveform that the block before it gave, and each block's DC sweep gives its toggle point and gain, from which the input-referred offset is worked. The pole comes from the pad-to-gate delay d at 250 MHz as tan(wd)/w. The first stage's delays are counted from the toggle point, so the offset is not counted twice. The bench then runs the model in Icarus (benches/model_tb.sv) and the whole circuit in ngspice on the clock bench's stimulus and prints delay_error_pct, the difference of the two mean delays from the pads' rising zero crossing to CLKOUT's next rising edge at half the supply, over the transistors' delay. It also prints both delays, both duty cycles and every parameter. scripts/waveform.tcl holds the crossing and delay measurements, which the tests waveform and model hold to known answers.
+
+## The decoder
+
+rtl/mode_decoder.sv is the decode that circuits/mode_decoder.spice builds from kit cells, rx_en = not TM0, in_sw_en = TM0 and not TM1, out_sw_en = TM1 and not TM0, each with its complement. The circuit simulations keep the hand-instanced cells, and a test shows that both give the same six outputs for all four codes.
+
+scripts/flow.tcl takes the RTL through the stock OpenROAD flow on sky130hd (bench `flow`, or `make flow` into build/flow). The die is fixed at 50 x 50 um, because the flow's own core for six cells is too narrow for the power grid's straps. The decoder has no clock, so flow/mode_decoder.sdc times its paths against a 10 ns virtual clock with 2 ns of input and output delay and a 5 % derate. The routed design is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, the nearest ones that the kit has to the supply and temperature extremes.
+
 ## Tools
 
-You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE), GNU make, patch and the SKY130 kit (sky130A) under PDK_ROOT. The project also needs `signoff`, the sign-off tool installed on this machine. It checks the core's DRC and LVS, simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE), Icarus Verilog 13, GNU make, patch, the SKY130 kit (sky130A) under PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME, with the OpenROAD, Yosys and KLayout that it calls. The project also needs `signoff`, the sign-off tool installed on this machine. It checks the core's DRC and LVS, simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ## Running
 
@@ -117,6 +140,7 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | `make check` | the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the crossing corners, outside CI (doc/crossings.md) |
 | `make picture` | doc/core_layout.png from the drawn core |
+| `make flow` | the decoder through the stock flow into build/flow |
 
 `make check` is the test command that continuous integration runs.
 
@@ -126,8 +150,11 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 |---|---|
 | circuits/ | one subcircuit per block, the core (core.spice) and the top level (despadrx.spice) |
 | layout/ | the core's Magic script |
-| benches/ | ngspice testbenches (clock, cpad, hbm, leak, offset, idle, clamp, stage1, core_cap) and the diode workarounds that each sources |
-| scripts/ | the clock bench's duty-cycle measurement, the core netlist's naming, the well measurement and the layout picture |
+| model/ | the real-number model |
+| rtl/ | the decoder's RTL |
+| flow/ | the decoder's constraints and the timing script of the routed design |
+| benches/ | ngspice testbenches (clock, cpad, hbm, leak, offset, idle, clamp, stage1, core_cap), the diode workarounds that each sources, and the model bench with its Icarus testbench |
+| scripts/ | the clock bench's duty-cycle measurement, the waveform measurements, the core netlist's naming, the well measurement, the layout picture and the flow script with its report readers |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing-corner configuration, which CI does not run |
 | tests/ | tests of the measurements, the well units, the drawn wells and the core netlist, with test cases and planted faults |
