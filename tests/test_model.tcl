@@ -60,7 +60,7 @@ check_model offset [dict merge $stages {rs_pole_ps 100 offset_mv 1}] \
     [expr {$pole_delay + 400e-12 + $shift}] [expr {100.0 * (2000e-12 - 100e-12 - 2 * $shift) / 4e-9}]
 
 # The bench fails without its run folder, and on a garbled supply
-proc run_bench {case settings} {
+proc run_bench {case settings pattern} {
     global root env
     set saved [array get env SIGNOFF_*]
     foreach name [array names env SIGNOFF_*] {
@@ -77,8 +77,8 @@ proc run_bench {case settings} {
     array set env $saved
     if {$code == 0} {
         report $case "the bench passed: $output"
-    } elseif {![regexp {model: error:} $output]} {
-        report $case "no error message: $output"
+    } elseif {![regexp "model: error: $pattern" $output]} {
+        report $case "not the expected error: $output"
     } else {
         report $case ""
     }
@@ -88,10 +88,16 @@ set netlist [file join $folder cells.spice]
 close [open $header w]
 close [open $netlist w]
 cd $root
-run_bench no_folder [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
-run_bench garbled_supply [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8V]
+run_bench no_folder [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8] \
+    {SIGNOFF_DIR is not set}
+run_bench garbled_supply [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8V] \
+    {SIGNOFF_VDD is not a positive number}
 run_bench missing_netlist [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
-    SIGNOFF_NETLIST [file join $folder absent.spice] SIGNOFF_VDD 1.8]
+    SIGNOFF_NETLIST [file join $folder absent.spice] SIGNOFF_VDD 1.8] {SIGNOFF_NETLIST names no file}
+
+# An empty netlist leaves the first deck's blocks undefined, so its simulation fails
+run_bench failed_simulation [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8] \
+    {ngspice}
 
 file delete -force $folder
 exit [expr {$failures > 0}]
