@@ -14,7 +14,7 @@ module logic_reset_tb #(
 
   localparam real pi = 3.14159265358979;
 
-  // Pads start at the common mode and swing from time 0
+  // Drive the pads from time 0, starting at the common mode
   real padp = vcm, padn = vcm;
 
   initial begin : drive
@@ -25,7 +25,7 @@ module logic_reset_tb #(
     end
   end
 
-  // One receiver for each code, its TM pins tied from time 0
+  // Tie one receiver to each code from time 0
   wire [19:0] outputs;  // five bits a code, out_switch lowest
 
   for (genvar code = 0; code < 4; code++) begin : mode

@@ -3,15 +3,15 @@
 `timescale 1ps / 1fs
 
 module logic_tb #(
-  parameter real vcm          = 1.1,     // common mode (V)
-  parameter real amplitude    = 0.05,    // sine amplitude on each pad, 200 mVppd in all (V)
-  parameter real period_ps    = 4000.0,  // 250 MHz
-  parameter real step_ps      = 10.0,    // pad update interval
-  parameter real settle_ps    = 2000.0,  // after each change of code, before checking
-  parameter real strobe_ps    = 1500.0,  // after each input crossing, where CLKOUT must have followed
-  parameter real sample_ps    = 20.0,    // interval of the checks within a window
-  parameter int  hold_periods = 10,      // window for each code held
-  parameter int  change_periods = 3      // window after each change of code
+  parameter real vcm            = 1.1,     // common mode (V)
+  parameter real amplitude      = 0.05,    // sine amplitude on each pad, 200 mVppd in all (V)
+  parameter real period_ps      = 4000.0,  // 250 MHz
+  parameter real step_ps        = 10.0,    // pad update interval
+  parameter real settle_ps      = 2000.0,  // after each change of code, before checking
+  parameter real strobe_ps      = 1500.0,  // after each input crossing, where CLKOUT must have followed
+  parameter real sample_ps      = 20.0,    // interval of the checks within a window
+  parameter int  hold_periods   = 10,      // window for each code held
+  parameter int  change_periods = 3       // window after each change of code
 );
 
   real  padp = vcm, padn = vcm;
@@ -30,7 +30,7 @@ module logic_tb #(
     .out_switch(out_switch)
   );
 
-  // Differential sine, PADP above PADN in the first half of each period
+  // Drive a differential sine, PADP above PADN in the first half of each period
   localparam real pi = 3.14159265358979;
 
   initial begin : drive
@@ -59,94 +59,89 @@ module logic_tb #(
   endfunction
 
   int failures = 0;
-  string context_text;
+  string change_text;
+  string names [5] = '{"out_switch", "in_switch_n", "in_switch_p", "rx_en", "clkout"};
 
-  // Count one failure for each output that is wrong anywhere in a window
-  task automatic failure(input string output_name, input string expected, input string seen,
-                         input real first_ps, input int count);
-    failures++;
-    $display("logic_tb: FAIL %s: %s is %s at %0.0f ps (%0d samples), expected %s",
-             context_text, output_name, seen, first_ps, count, expected);
-  endtask
-
-  task automatic check_static(input string output_name, input logic value, input logic expected,
-                              inout int count, inout real first_ps, inout logic seen);
-    if (value !== expected) begin
-      if (count == 0) begin
-        first_ps = $realtime;
-        seen = value;
-      end
-      count++;
-    end
-  endtask
-
-  // Check every output for a number of input periods, starting at a rising input crossing
+  // Check every output for a number of input periods, starting at a rising input crossing.
+  // An output that is wrong anywhere in the window counts as one failure.
   task automatic check_window(input logic [1:0] code, input int periods);
-    mode_t expected;
-    int    count[5];
-    real   first_ps[5];
-    logic  seen[5];
-    int    strobe_misses, rises, unknown_clock;
-    real   strobe_first_ps, start_ps, next_strobe_ps, strobe_due_ps;
-    logic  strobe_seen, strobe_expected, last_clkout;
+    mode_t      expected;
+    logic [4:0] wanted, values;
+    int         count [5];
+    real        first_ps [5];
+    logic       seen [5];
+    int         strobe_misses, rises;
+    real        start_ps, strobe_due_ps, strobe_first_ps;
+    logic       strobe_level, strobe_seen, last_clkout;
+    string      expected_text;
 
     expected = mode_of(code);
+    wanted = {1'b0, expected.rx_en, expected.in_switch, expected.in_switch, expected.out_switch};
     foreach (count[i]) count[i] = 0;
     strobe_misses = 0;
     rises = 0;
-    unknown_clock = 0;
 
     // align to the next rising input crossing
     start_ps = period_ps * ($floor($realtime / period_ps) + 1.0);
     #(start_ps - $realtime);
     last_clkout = clkout;
-    next_strobe_ps = start_ps + strobe_ps;
+    strobe_due_ps = start_ps + strobe_ps;
 
     while ($realtime < start_ps + periods * period_ps) begin
       #(sample_ps);
+      values = {clkout, rx_en, in_switch_p, in_switch_n, out_switch};
 
-      check_static("rx_en", rx_en, expected.rx_en, count[0], first_ps[0], seen[0]);
-      check_static("in_switch_p", in_switch_p, expected.in_switch, count[1], first_ps[1], seen[1]);
-      check_static("in_switch_n", in_switch_n, expected.in_switch, count[2], first_ps[2], seen[2]);
-      check_static("out_switch", out_switch, expected.out_switch, count[3], first_ps[3], seen[3]);
-
-      if (expected.clock) begin
-        // CLKOUT must be a level, rise once a period, and be high after PADP rose above PADN
-        if (clkout !== 1'b0 && clkout !== 1'b1) begin
-          check_static("clkout", clkout, 1'b0, count[4], first_ps[4], seen[4]);
+      // compare the static outputs, and CLKOUT too where it must be held low
+      for (int i = 0; i < 5; i++) begin
+        if (values[i] !== wanted[i] && !(i == 4 && expected.clock && (values[i] === 1'b0 || values[i] === 1'b1))) begin
+          if (count[i] == 0) begin
+            first_ps[i] = $realtime;
+            seen[i] = values[i];
+          end
+          count[i]++;
         end
+      end
+
+      // count CLKOUT's rises and strobe it well after each input crossing
+      if (expected.clock) begin
         if (last_clkout === 1'b0 && clkout === 1'b1) rises++;
-        if ($realtime >= next_strobe_ps) begin
-          strobe_due_ps = next_strobe_ps;
-          strobe_expected = ($sin(2.0 * pi * strobe_due_ps / period_ps) > 0.0);
-          if (clkout !== strobe_expected) begin
+        if ($realtime >= strobe_due_ps) begin
+          strobe_level = ($sin(2.0 * pi * strobe_due_ps / period_ps) > 0.0);
+          if (clkout !== strobe_level) begin
             if (strobe_misses == 0) begin
               strobe_first_ps = strobe_due_ps;
               strobe_seen = clkout;
             end
             strobe_misses++;
           end
-          next_strobe_ps = next_strobe_ps + period_ps / 2.0;
+          strobe_due_ps = strobe_due_ps + period_ps / 2.0;
         end
-      end else begin
-        check_static("clkout", clkout, 1'b0, count[4], first_ps[4], seen[4]);
       end
       last_clkout = clkout;
     end
 
-    // report each output once
-    if (count[0] > 0) failure("rx_en", $sformatf("%b", expected.rx_en), $sformatf("%b", seen[0]), first_ps[0], count[0]);
-    if (count[1] > 0) failure("in_switch_p", $sformatf("%b", expected.in_switch), $sformatf("%b", seen[1]), first_ps[1], count[1]);
-    if (count[2] > 0) failure("in_switch_n", $sformatf("%b", expected.in_switch), $sformatf("%b", seen[2]), first_ps[2], count[2]);
-    if (count[3] > 0) failure("out_switch", $sformatf("%b", expected.out_switch), $sformatf("%b", seen[3]), first_ps[3], count[3]);
-    if (expected.clock) begin
-      if (count[4] > 0 || strobe_misses > 0 || rises != periods) begin
+    // report each wrong output once
+    for (int i = 0; i < 5; i++) begin
+      if (count[i] > 0) begin
         failures++;
-        $display("logic_tb: FAIL %s: clkout rose %0d times in %0d periods, %0d of %0d strobes wrong (first %b at %0.0f ps), %0d unknown samples, expected one rise a period, high while PADP is above PADN",
-                 context_text, rises, periods, strobe_misses, 2 * periods, strobe_seen, strobe_first_ps, count[4]);
+        if (i < 4)
+          expected_text = $sformatf("%b", wanted[i]);
+        else if (expected.clock)
+          expected_text = "a level";
+        else
+          expected_text = "0, held low";
+        $display("logic_tb: FAIL %s: %s is %b at %0.0f ps (%0d samples), expected %s", change_text,
+                 names[i], seen[i], first_ps[i], count[i], expected_text);
       end
-    end else if (count[4] > 0) begin
-      failure("clkout", "0 (held low)", $sformatf("%b", seen[4]), first_ps[4], count[4]);
+    end
+    if (expected.clock && count[4] == 0 && (strobe_misses > 0 || rises != periods)) begin
+      failures++;
+      if (strobe_misses > 0)
+        $display("logic_tb: FAIL %s: clkout rose %0d times in %0d periods, %0d of %0d strobes wrong, first %b at %0.0f ps, expected one rise a period and high while PADP is above PADN",
+                 change_text, rises, periods, strobe_misses, 2 * periods, strobe_seen, strobe_first_ps);
+      else
+        $display("logic_tb: FAIL %s: clkout rose %0d times in %0d periods, expected one rise a period",
+                 change_text, rises, periods);
     end
   endtask
 
@@ -156,7 +151,7 @@ module logic_tb #(
   int checks = 0;
 
   task automatic change_to(input logic [1:0] code, input int periods);
-    context_text = $sformatf("TM %b after %b", code, code_now);
+    change_text = $sformatf("TM %b after %b", code, code_now);
     changes[code_now][code]++;
     {tm1, tm0} = code;
     code_now = code;
@@ -174,7 +169,7 @@ module logic_tb #(
       change_to(code[1:0], hold_periods);
     end
 
-    // every ordered change between two codes
+    // make every ordered change between two codes
     for (int from = 0; from < 4; from++) begin
       for (int to = 0; to < 4; to++) begin
         if (to == from) continue;
@@ -183,7 +178,7 @@ module logic_tb #(
       end
     end
 
-    // every change must have been made
+    // check that every change was made
     for (int from = 0; from < 4; from++) begin
       for (int to = 0; to < 4; to++) begin
         if (to != from && changes[from][to] == 0) begin
