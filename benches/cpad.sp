@@ -73,6 +73,23 @@ if failed = 0
   echo "mupn_v = $&mupn_v"
   echo "mdnn_v = $&mdnn_v"
 end
+
+* sweep both pads from 100 MHz to 3 GHz for the datasheet
+ac lin 30 100meg 3g
+set sweepplot = $curplot
+setplot new
+let frequency = real({$sweepplot}.frequency)
+let omega = 2 * pi * frequency
+let padp = {$sweepplot}.padp
+let padn = {$sweepplot}.padn
+let current_p = ({$sweepplot}.padp_source - padp) / 50 - j(omega * 50f) * padp
+let current_n = ({$sweepplot}.padn_source - padn) / 50 - j(omega * 50f) * padn
+let padp_ff = imag(current_p / padp) / omega * 1e15
+let padn_ff = imag(current_n / padn) / omega * 1e15
+setscale frequency
+set wr_singlescale
+set wr_vecnames
+wrdata cpad_sweep.txt padp_ff padn_ff
 .endc
 
 .end

@@ -116,6 +116,21 @@ if failed = 0
     echo "pad_{$zap}_v = $&vpad"
   end
 end
+
+* write the first 400 ns of both zaps on PADP for the datasheet
+set tranplot = $curplot
+let count = floor(mean(time le 400n) * length(time) + 0.5)
+setplot new
+let time = {$tranplot}.time[0,{$tranplot}.count-1]
+foreach zap pos_p neg_p
+  let pad_wave_$zap = {$tranplot}.v(padp_$zap)[0,{$tranplot}.count-1]
+  let inp_wave_$zap = {$tranplot}.v(x{$zap}.inp)[0,{$tranplot}.count-1]
+  let inn_wave_$zap = {$tranplot}.v(x{$zap}.inn)[0,{$tranplot}.count-1]
+end
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata hbm_zaps.txt pad_wave_pos_p inp_wave_pos_p inn_wave_pos_p pad_wave_neg_p inp_wave_neg_p inn_wave_neg_p
 .endc
 
 .end
