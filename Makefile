@@ -7,6 +7,7 @@ CONFIG := signoff/despadrx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RECORD_COMMIT = { git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD -- || printf -- -dirty; echo; }
 
 .PHONY: all sim layout picture extracted test signoff check crossings lock clean
 
@@ -40,10 +41,13 @@ build/core/core.spice: build/layout/core.gds scripts/core_netlist.tcl $(wildcard
 test: extracted
 	tclsh tests/run.tcl
 
+# each run's commit is written beside its report for the datasheet
 signoff: extracted
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  status=0; $(SIGNOFF) run $$config || status=$$?; \
+	  $(RECORD_COMMIT) > build/signoff/$$(basename $$config .toml)/commit.txt; \
+	  test $$status -eq 0; \
 	done
 
 check: test signoff
