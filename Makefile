@@ -7,9 +7,12 @@ CONFIG := signoff/despadrx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+RUN ?= build/signoff/despadrx
+CORE_RUN ?= build/signoff/despadrx_core
 RECORD_COMMIT = { git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD -- || printf -- -dirty; echo; }
 
-.PHONY: all sim layout picture extracted test signoff check crossings lock clean
+.PHONY: all sim layout picture extracted test signoff check crossings datasheet lock clean
 
 all: check
 
@@ -55,6 +58,16 @@ check: test signoff
 # crossing corners, outside CI
 crossings: extracted
 	$(SIGNOFF) run crossings/despadrx_crossings.toml --only spec -v
+
+# matplotlib for the datasheet plots, from PyPI into a virtual environment
+$(VENV)/matplotlib.stamp:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet matplotlib==3.11.2
+	touch $@
+
+# datasheet plots and tables from existing sign-off runs
+datasheet: $(VENV)/matplotlib.stamp picture
+	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core-run $(CORE_RUN)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
