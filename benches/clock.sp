@@ -68,11 +68,16 @@ alter vpadn acphase=180
 noise v(xdut.s3) vpadp dec 20 1meg 10g 1
 let noise_s3_uv = 1e6 * onoise_total
 print all > clock_noise.txt
+
+* name the dominant device
+* A script reads the summary, because the control language can't walk a plot's vectors.
 set dominant = ( `tclsh $ROOT/scripts/noise_summary.tcl clock_noise.txt` )
 
 * find the buffer's switching point, where its first stage's output equals its input
 * A coarse sweep of PADP finds the input near the switching point and a fine one the point
 * itself, because the receiver's gain moves the decision node by about 0.2 V a millivolt.
+* The sweeps run before the transient, because after it a sweep of PADP left the decision
+* node nearly still.
 let sweep_low = input_level - 0.02
 let sweep_high = input_level + 0.02
 save v(xdut.s3) v(xdut.xbuffer.nand)
@@ -86,6 +91,8 @@ if switch_input < 1e29
   let stage_gap = v(xdut.xbuffer.nand) - v(xdut.s3)
   meas dc switch_v find v(xdut.s3) when stage_gap=0
 end
+
+* drop the sweeps' saves so that the transient keeps only its own nodes
 delete all
 
 * run 24 input cycles
@@ -132,7 +139,8 @@ setscale time
 wrdata clock_pads.txt padp padn clkout
 
 * check the noise figures and report the dominant device
-* ngspice exits with an error when one is unset, which voids the run, because no row judges them.
+* No row judges these figures, so an unset one would pass unseen. Exit with an error instead,
+* which voids the run.
 let failed = 0
 foreach name noise_s3_uv slope_s3_v_per_ns jitter_fs input_level switch_input switch_v
   if $name > 1e29
