@@ -7,8 +7,12 @@ CONFIG := signoff/despadrx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+RUN ?= build/signoff/despadrx
+CORE_RUN ?= build/signoff/despadrx_core
+RECORD_COMMIT = { git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD -- || printf -- -dirty; echo; }
 
-.PHONY: all sim layout picture extracted test signoff check crossings flow lock clean
+.PHONY: all sim layout picture extracted test signoff check crossings flow datasheet lock clean
 
 all: check
 
@@ -40,10 +44,13 @@ build/core/core.spice: build/layout/core.gds scripts/core_netlist.tcl $(wildcard
 test: extracted
 	tclsh tests/run.tcl
 
+# each run's commit is written beside its report for the datasheet
 signoff: extracted
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  status=0; $(SIGNOFF) run $$config || status=$$?; \
+	  $(RECORD_COMMIT) > build/signoff/$$(basename $$config .toml)/commit.txt; \
+	  test $$status -eq 0; \
 	done
 
 check: test signoff
@@ -55,6 +62,16 @@ crossings: extracted
 # decoder through the stock flow, outside sign-off
 flow:
 	tclsh scripts/flow.tcl build/flow
+
+# matplotlib for the datasheet plots, from PyPI into a virtual environment
+$(VENV)/matplotlib.stamp:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet matplotlib==3.11.2
+	touch $@
+
+# datasheet plots and tables from existing sign-off runs
+datasheet: $(VENV)/matplotlib.stamp picture
+	$(VENV)/bin/python scripts/datasheet.py --run $(RUN) --core-run $(CORE_RUN)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
