@@ -360,3 +360,6 @@ dict for {name value} $parameters {
 puts [format "pad_gate_delay_ps = %.2f" [expr {$pad_delay * 1e12}]]
 puts [format "gate_slope_v_per_ns = %.4f" [expr {$gate_slope * 1e-9}]]
 puts [format "buffer_switch_v = %.4f" $buffer_switch]
+puts [format "dc_gain_first = %.3f" $gain_first]
+puts [format "dc_gain_second = %.3f" $gain_second]
+puts [format "dc_gain_mirror = %.3f" $gain_third]

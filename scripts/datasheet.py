@@ -132,13 +132,13 @@ def worst(entries, row):
 def read_figures(folder, names):
     lines = []
     found_log = False
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             found_log = True
             lines += [(path, index, line) for index, line in enumerate(read_text(path).splitlines(), 1)]
     if not found_log:
-        raise DatasheetError(f"no run.log in {folder}")
+        raise DatasheetError(f"no run.log or command.log in {folder}")
     figures = {}
     for name in names:
         pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)")

@@ -31,7 +31,7 @@ signoff run crossings/despadrx_crossings.toml --only spec -v
 
 The configuration crossings/despadrx_crossings.toml stands outside signoff/, so CI never runs it. It includes no other configuration, because included files add up and would bring in the four CI corners and the rows that have no bench yet. Its library, core cell, spice settings, benches and rows are copies of the sign-off configuration's, with the same limits and the same `at` settings. If you change those files, change this one to match.
 
-The verdict is SIGNOFF PARTIAL with exit 0 when every row is met. `--only spec` leaves out the lock check, which a configuration outside the lock would fail, and the checks that do not apply here. A missed row or a bench that can't run gives SIGNOFF FAIL. The rows that hold at tt alone (function_tt, power, offset_sigma, dcd_mismatch and duty_sigma) have no corner here. The model, logic and flow rows have no bench yet and are left out.
+The verdict is SIGNOFF PARTIAL with exit 0 when every row is met. `--only spec` leaves out the lock check, which a configuration outside the lock would fail, and the checks that do not apply here. A missed row or a bench that can't run gives SIGNOFF FAIL. The rows that hold at tt alone (function_tt, power, offset_sigma, dcd_mismatch and duty_sigma) have no corner here. The model, logic and flow rows had no bench when these runs were made, so they are left out.
 
 The whole run takes about 20 s on 8 cores. The results are placed in build/signoff/despadrx_crossings/: report.json holds the verdict and every row's items, spec/table.md and spec/values.csv every figure, and spec/BENCH/CORNER/ each run's deck and log.
 
