@@ -20,7 +20,7 @@ TM[1:0] ─ mode_decoder ─ receiver and switch enables      rx_bias ─ tails 
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). Rows that are not met or not built stand in signoff/pending with their reason.
 
-Every figure in the two tables below comes from one run of `signoff run signoff/despadrx.toml` (part of the test command below) on 2026-12-23, on the commit that carries this README. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
+Every figure in the tables below comes from one run of `make signoff` (`signoff run` on both configurations) on 2026-12-23 at commit 25feb31, whose circuits, benches and scripts are those of this commit. Its verdicts were SIGNOFF PASS for both configurations. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
@@ -41,9 +41,23 @@ Every figure in the two tables below comes from one run of `signoff run signoff/
 | dcd_mismatch: the same in every one of 30 fixed-seed samples, vcm 1.1 V | at most 3 % | 1.87 % (sample 24) | (tt only) | clock | extracted core |
 | power: at typical | at most 3 mW | 1.30 mW | (tt only) | clock | extracted core |
 | core_pad_cap_p: the core's PADP port alone, 1 GHz (signoff/despadrx_core.toml) | at most 150 fF | 108.7 fF | 115.5 fF (ss_hot, vcm 1.3 V) | core_cap | extracted core |
-| model_delay: model against transistors | at most 10 % | not built | | model | pending |
-| logic_bench, logic_reset | 0 | not built | | logic | pending |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0, no violation | not built | | flow | pending |
+| model_delay: model against the whole circuit, mean delay from the pads' rising crossing to CLKOUT | at most 10 % | 1.65 % (model 1316 ps, transistors 1295 ps) | 1.65 % (tt) | model | model against extracted core |
+| logic_bench: failures of the self-checking bench around the model | 0 | 0 | (no corner) | logic | model and decoder RTL |
+| logic_reset: unknown outputs from power-up | 0 | 0 | (no corner) | logic | model and decoder RTL |
+| flow_setup_slow, flow_hold_slow: slack at the flow's slow view, 5 % derate | at least 0 ns | 4.311 ns, 1.117 ns | (the flow's own views) | flow | decoder RTL, routed |
+| flow_setup_fast, flow_hold_fast: slack at the flow's fast view, 5 % derate | at least 0 ns | 5.421 ns, 0.396 ns | (the flow's own views) | flow | decoder RTL, routed |
+| flow_violations: routing, antenna and DRC violations | 0 | 0 | (the flow's own views) | flow | decoder RTL, routed |
+
+The model's delay error is 0.90 % at ss_cold, 0.01 % at ss_hot and 1.49 % at ff_hot. The whole circuit's delay runs from 1184 ps (ff_hot) to 1624 ps (ss_hot), and about a third of it is the R_S pole, whose time constant is 454 to 586 ps because the wide first pair loads the gate node.
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each was caught in the same run.
+
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| clamp_trigger_reversed | the clamp's RC trigger wired the wrong way round | leak_clamp | 0.99 A through the clamp at ff_hot |
+| mirror_inputs_crossed | the second stage's outputs crossed on their way to the mirror stage in the top level | model_delay | 55 to 62 % delay error over the four corners |
+| mode_decoder_bits_swapped | the two test-mode bits swapped in the RTL's input-switch term | logic_bench | 28 failures |
+| esd_wells_merged (despadrx_core.toml) | the p-wells of D1 and D2 drawn as one | lvs | no match |
 
 The project adds rows of its own for the first stage's headroom, for the modes with the receiver off, for the clamp's power-up and for the duty cycle's spread under mismatch.
 
@@ -141,6 +155,8 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | `make crossings` | the crossing corners, outside CI (doc/crossings.md) |
 | `make picture` | doc/core_layout.png from the drawn core |
 | `make flow` | the decoder through the stock flow into build/flow |
+| `make signoff` | `signoff run` on every configuration, recording the commit beside each report |
+| `make datasheet` | the datasheet's plots and generated tables from the last sign-off run (installs matplotlib from PyPI into build/venv) |
 
 `make check` is the test command that continuous integration runs.
 
@@ -158,4 +174,4 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing-corner configuration, which CI does not run |
 | tests/ | tests of the measurements, the well units, the drawn wells and the core netlist, with test cases and planted faults |
-| doc/ | design review, offset test procedure, crossing results and notes on design failures |
+| doc/ | datasheet with its plots, design review, offset test procedure, crossing results and notes on design failures |

@@ -47,12 +47,12 @@ If ATBP does not toggle once in each direction within the ±20 mV range, the par
 
 | Figure | Value | Conditions |
 |---|---|---|
-| offset sigma | 2.03 mV (limit 3 mV) | schematic, tt, 27 C, 1.8 V, 1.1 V common mode, 30 fixed-seed mismatch samples of the offset_sigma row (`signoff sim signoff/despadrx.toml offset --corner tt`) |
-| offset mean of those samples | -0.19 mV | same run |
-| hysteresis at 0.04 mV/us | 0.014 to 0.018 mV | same run |
+| offset sigma | 1.58 mV (limit 3 mV) | extracted core, tt, 27 C, 1.8 V, 1.1 V common mode, 30 fixed-seed mismatch samples of the offset_sigma row, sign-off run of 2026-12-23 at commit 25feb31 (`make signoff`) |
+| offset mean of those samples | -0.46 mV | same run |
+| hysteresis at 0.04 mV/us | 0.009 to 0.011 mV | same run |
 
 The receiver resolves the toggle well within 0.1 mV, so the tester's resolution is set by its own source step and noise. A step of 0.1 mV with averaging of the two directions gives a result within about 0.05 mV.
 
 ## Verification
 
-The offset testbench (benches/offset.sp) applies this procedure to the whole circuit with the same pad drive, tester load and ATBN park, and prints vos_mv, vup_mv, vdown_mv and hysteresis_mv. The offset_sigma row of the sign-off table runs it for 30 fixed-seed mismatch samples at tt. The figures above are from the schematic, and the extracted core has not been run yet.
+The offset testbench (benches/offset.sp) applies this procedure to the whole circuit with the same pad drive, tester load and ATBN park, and prints vos_mv, vup_mv, vdown_mv and hysteresis_mv. The offset_sigma row of the sign-off table runs it for 30 fixed-seed mismatch samples at tt. The figures above are from the extracted core. On the schematic the sigma was 2.03 mV, before the first pair was widened to 32/0.8 um.
