@@ -104,6 +104,14 @@ proc pwl_source {source node table column} {
     return $lines
 }
 
+# Drive two nodes with a table's waveforms, plus half of vdiff each way for the DC sweep
+proc differential_drive {table plus minus} {
+    return [concat [pwl_source Vwavep wavep $table $plus] [pwl_source Vwaven waven $table $minus] [list \
+        "Vdiff vdiff 0 0" \
+        "Einp $plus 0 vol='v(wavep) + 0.5 * v(vdiff)'" \
+        "Einn $minus 0 vol='v(waven) - 0.5 * v(vdiff)'"]]
+}
+
 set bias {
     "Vsupply vdd 0 {vdd}"
     "Ven en 0 {vdd}"
@@ -164,10 +172,7 @@ set input_wave [table input_wave.txt]
 
 # Simulate the second stage on the first stage's output, loaded by the mirror stage
 write_deck gain "second stage, loaded by the mirror stage" [concat $bias \
-    [pwl_source Vwavep wavep $input_wave s1p] [pwl_source Vwaven waven $input_wave s1n] {
-    "Vdiff vdiff 0 0"
-    "Einp s1p 0 vol='v(wavep) + 0.5 * v(vdiff)'"
-    "Einn s1n 0 vol='v(waven) - 0.5 * v(vdiff)'"
+    [differential_drive $input_wave s1p s1n] {
     "Xgain s1p s1n s2p s2n nbias vdd 0 rx_gain_stage"
     "Xload s2p s2n s3 nbias en vdd 0 rx_mirror_stage"
 }] {
@@ -183,10 +188,7 @@ set gain_wave [table gain_wave.txt]
 
 # Simulate the mirror stage on the second stage's output, loaded by the buffer
 write_deck mirror "mirror stage, loaded by the output buffer" [concat $bias \
-    [pwl_source Vwavep wavep $gain_wave s2p] [pwl_source Vwaven waven $gain_wave s2n] {
-    "Vdiff vdiff 0 0"
-    "Einp s2p 0 vol='v(wavep) + 0.5 * v(vdiff)'"
-    "Einn s2n 0 vol='v(waven) - 0.5 * v(vdiff)'"
+    [differential_drive $gain_wave s2p s2n] {
     "Xmirror s2p s2n s3 nbias en vdd 0 rx_mirror_stage"
     "Xload s3 clkout en vdd 0 out_buffer"
     "Cclkout clkout 0 50f"
@@ -333,13 +335,7 @@ set model_wave [table model_wave.txt]
 set half [expr {$vdd / 2.0}]
 foreach {source wave} [list transistor $circuit_wave model $model_wave] {
     if {[catch {
-        set times [waveform::column $wave time]
-        set inputs [waveform::crossings $times [waveform::difference $wave padp padn] 0 rise]
-        set output [waveform::column $wave clkout]
-        set rises [waveform::crossings $times $output $half rise]
-        set falls [waveform::crossings $times $output $half fall]
-        set delay($source) [waveform::mean_delay $inputs $rises {*}$circuit_window]
-        set duty($source) [waveform::duty $rises $falls {*}$circuit_window]
+        lassign [waveform::delay_and_duty $wave $half {*}$circuit_window] delay($source) duty($source)
     } message]} {
         fail "$source waveform: $message"
     }

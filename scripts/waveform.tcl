@@ -223,3 +223,14 @@ proc waveform::edge_delay {table input input_level output output_level direction
     set to [crossings $times [column $table $output] $output_level $direction]
     return [mean_delay $from $to {*}$window]
 }
+
+# Return the mean delay from the pads' rising zero crossings to CLKOUT's next rising edge,
+# and CLKOUT's duty cycle, both in one window
+proc waveform::delay_and_duty {table threshold from to} {
+    set times [column $table time]
+    set inputs [crossings $times [difference $table padp padn] 0 rise]
+    set output [column $table clkout]
+    set rises [crossings $times $output $threshold rise]
+    set falls [crossings $times $output $threshold fall]
+    return [list [mean_delay $inputs $rises $from $to] [duty $rises $falls $from $to]]
+}

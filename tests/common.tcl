@@ -153,3 +153,15 @@ proc check_cut_short {settings prefix stop} {
         report transient_cut_short ""
     }
 }
+
+# Expect a script to fail with an error whose text matches a pattern
+proc expect_error {case pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        report $case "no error"
+    } elseif {![regexp -nocase $pattern $message]} {
+        report $case "wrong error: $message"
+    } else {
+        puts "  $case: $message"
+        report $case ""
+    }
+}

@@ -170,17 +170,6 @@ proc differences {netlist rtl code} {
     return $different
 }
 
-# Expect an error from a script
-proc expect_error {case pattern script} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $case "no error"
-    } elseif {![regexp -nocase $pattern $message]} {
-        report $case "wrong error: $message"
-    } else {
-        puts "  $case: $message"
-        report $case ""
-    }
-}
 
 # Compare the committed netlist and RTL at every code
 puts "simulating the netlist in ngspice and the RTL in Icarus"

@@ -22,13 +22,7 @@ proc run_model {name parameters} {
         [file join $root rtl mode_decoder.sv]
     exec {*}$command 2>@1
     exec vvp -n $binary +wave=$wave
-    set table [waveform::read_table $wave]
-    set times [waveform::column $table time]
-    set inputs [waveform::crossings $times [waveform::difference $table padp padn] 0 rise]
-    set output [waveform::column $table clkout]
-    set rises [waveform::crossings $times $output 0.9 rise]
-    set falls [waveform::crossings $times $output 0.9 fall]
-    return [list [waveform::mean_delay $inputs $rises 16e-9 92e-9] [waveform::duty $rises $falls 16e-9 96e-9]]
+    return [waveform::delay_and_duty [waveform::read_table $wave] 0.9 16e-9 96e-9]
 }
 
 proc check_model {case parameters expected_delay expected_duty} {

@@ -43,25 +43,9 @@ proc clock_rows {delay high {invert 0}} {
 
 # Measure the delay and duty cycle of a table as the model bench does
 proc delay_and_duty {path} {
-    set table [waveform::read_table $path]
-    set times [waveform::column $table time]
-    set inputs [waveform::crossings $times [waveform::difference $table padp padn] 0 rise]
-    set output [waveform::column $table clkout]
-    set rises [waveform::crossings $times $output 0.9 rise]
-    set falls [waveform::crossings $times $output 0.9 fall]
-    return [list [waveform::mean_delay $inputs $rises 16e-9 44e-9] [waveform::duty $rises $falls 16e-9 44e-9]]
+    return [waveform::delay_and_duty [waveform::read_table $path] 0.9 16e-9 44e-9]
 }
 
-# Expect a script error whose text matches a pattern
-proc expect_error {case pattern script} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $case "no error"
-    } elseif {![regexp -nocase $pattern $message]} {
-        report $case "wrong error: $message"
-    } else {
-        report $case ""
-    }
-}
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
