@@ -87,7 +87,7 @@ if {[catch {
         "| stage1_tail_margin | at least 0.05 V | 0.1 (vcm=1.3) | 0.12 (vcm=0.9) | 0.18 (vcm=0.9) | 0.16 (vcm=0.9) | met | schematic |"
         "| clkout_leak_test | -0.1 to 0.1 V | -0.05 | 0.02 | -0.09 | 0.0001 | met | extracted core |"
         "| offset_sigma | at most 3 mV | 1.528 (sigma of 3 samples) |  |  |  | met |"
-        "| model_delay | at most 10 % | 2.4 | 3.1 | 2 | 1.5 | met | model |"
+        "| model_delay | at most 10 % | 2.4 | 3.1 | 2 | 1.5 | met | model against extracted core |"
         "| logic_bench | at most 0 | not run | not run | not run | not run | open (pending) | not run |  |"
         "| duty_sigma | at most 0.8 % | 0.9 (sigma of 3 samples) |  |  |  | missed (stretch) |"
         "| core_pad_cap_p | at most 150 fF | 108.7 (vcm=1.3) | not run | not run | not run | met | extracted core | despadrx_core |"
