@@ -20,7 +20,7 @@ TM[1:0] ─ mode_decoder ─ receiver and switch enables      rx_bias ─ tails 
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). Rows that are not met or not built stand in signoff/pending with their reason.
 
-Every figure in the tables below comes from one run of `make signoff` (`signoff run` on both configurations) on 2026-12-23 at commit 25feb31, whose circuits, benches and scripts are those of this commit. Its verdicts were SIGNOFF PASS for both configurations. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
+Every figure in the tables below comes from one run of `make signoff` (`signoff run` on both configurations) on 2026-12-23 at commit 25feb31, whose verdicts were SIGNOFF PASS for both configurations. The later commits of this landing changed how the clock and model measurements share their waveform code, the tests and the documents, and its CI run gave the same spec/values.csv for both configurations. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
