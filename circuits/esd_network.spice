@@ -9,10 +9,10 @@
 
 * upper stack, pad to VDD
 XD1 PAD MUP sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=0 $ five 0.5 x 8.5 um fingers, 90 um carries 1.33 A
-XD2 MUP VDD sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=0 $ same fingers as D1
+XD2 MUP VDD sky130_fd_pr__diode_pw2nd_05v5 area=25.075 perim=90.9 rs_int=0 $ same fingers as D1
 
 * lower stack, VSS to pad
-XD3 VSS MDN sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=0 $ same fingers as D1
+XD3 VSS MDN sky130_fd_pr__diode_pw2nd_05v5 area=25.075 perim=90.9 rs_int=0 $ same fingers as D1
 XD4 MDN PAD sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=0 $ same fingers as D1
 
 * mid-node bleeders
@@ -26,7 +26,7 @@ XMbleed_dn MDN VDD_SEC VSS_SEC VSS_SEC sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1
 XRs PAD IN sky130_fd_pr__res_generic_po w=1 l=48 $ 2.4 kohm, keeps the gate pole above 400 MHz with the wider pair
 
 * secondary pair at the gates
-XDsec_dn VSS_SEC IN sky130_fd_pr__diode_pw2nd_05v5 area=5.25 perim=10 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a negative zap
-XDsec_up IN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 area=5.25 perim=10 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a positive zap
+XDsec_dn VSS_SEC IN sky130_fd_pr__diode_pw2nd_05v5 area=7 perim=29 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a negative zap
+XDsec_up IN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 area=7 perim=29 rs_int=0 $ 1.5 x 3.5 um, passes about 1 mA in a positive zap
 
 .ends esd_network

@@ -4,21 +4,21 @@
 
 * Sizes are the drawn ones, in um2 under area= and um under perim=, which this simulator
 * reads as the kit intends. A test holds them to the core's GDS.
-* Every stack diode sits in a 7.18 x 9.78 um isolated p-well. VSS is D3's p-well, the lower
+* Every stack diode sits in a 13.53 x 9.18 um isolated p-well. VSS is D3's p-well, the lower
 * stack's ground, and SUB is the substrate of the ESD half.
 
-* D1 and D2 share one 17.27 x 11.84 um deep n-well on MUP
+* D1 and D2 share one 29.97 x 11.24 um deep n-well on MUP
 * D2's p-well is MUP too, so it has no well junction of its own.
-XD1_pw PAD MUP sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D1 p-well on the pad
-XD12_dn SUB MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=204.48 perim=58.22 $ shared deep n-well
+XD1_pw PAD MUP sky130_fd_pr__model__parasitic__diode_pw2dn area=124.21 perim=45.42 $ D1 p-well on the pad
+XD12_dn SUB MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=336.86 perim=82.42 $ shared deep n-well
 
-* D3 in its own 9.24 x 11.84 um deep n-well on VDD
-XD3_pw VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D3 p-well on VSS
-XD3_dn SUB VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+* D3 in its own 15.59 x 11.24 um deep n-well on VDD
+XD3_pw VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=124.21 perim=45.42 $ D3 p-well on VSS
+XD3_dn SUB VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=175.23 perim=53.66
 
-* D4 in its own 9.24 x 11.84 um deep n-well tied to its p-well on MDN
+* D4 in its own 15.59 x 11.24 um deep n-well tied to its p-well on MDN
 * The tie removes D4's well junction and the NPN whose emitter would be the pad.
-XD4_dn SUB MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+XD4_dn SUB MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=175.23 perim=53.66
 
 * R_S poly to substrate, split over both ends
 * Magic gives resistor poly no capacitance, and cap_p2ps is no layout device.

@@ -2,326 +2,416 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Draw esd_network in the open Magic session
-proc draw_esd_network {} {
-    set saved_units [units]
-    units microns
-    load esd_network -silent
+# Draw esd_network, the pad's two diode stacks, R_S and the secondary pair
+namespace eval esd_network {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
 
-    # Paint a rectangle
-    set rect {{layer x1 y1 x2 y2} {
-        box values $x1 $y1 $x2 $y2
+    # Size the cell
+    variable width 52.0
+    variable height 46.0
+
+    # Size a stack diode about its centre
+    # Five 8.5 um n+ fingers sit between six p+ bars with four licon columns
+    # each, 0.27 um from a 0.59 um finger with two columns (D2, D3) and
+    # 0.315 um from a 0.5 um finger with one (D1, D4 on the pad). The p-well
+    # ends 0.13 um past the bars and 0.34 um past the finger ends.
+    variable pitch 2.4
+    variable finger_half 4.25
+    variable bar_width 1.27
+    variable bar_half 4.46
+    variable pwell_x 6.765
+    variable pwell_y 4.59
+    variable ring 1.03
+    variable split 0.85
+
+    # Size the zap-path metal
+    # Every strip and bus is met1 over met2 tied by via1. A strip of a fifth of
+    # the 1.33 A needs 1.52 um at 24.3 MA/cm2 and a bus of all of it 7.6 um.
+    # Strip widths follow the current left along the strip, so the anode and
+    # cathode strips of one pitch share its 2.12 um of metal.
+    variable strip_full 1.52
+    variable strip_least 0.23
+    variable rail_width 0.59
+    variable pieces 8
+    variable bus_full 7.6
+    variable bus_least 1.0
+
+    # Fill a rectangle given by two corners
+    proc rect {layer x1 y1 x2 y2} {
+        box values [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]
         paint $layer
-    }}
+    }
 
-    # Paint a met1 and met2 bus tied by via1
-    set bus {{x1 y1 x2 y2} {
-        box values $x1 $y1 $x2 $y2
-        paint metal1
-        paint metal2
-        box values [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        paint via1
-    }}
-
-    # Paint a strip that widens by thirds towards its bus
-    set strip {{layer x far first second reach widths} {
-        foreach {from to} [list $far $first $first $second $second $reach] width $widths {
-            box values [expr {$x - $width / 2.0}] [expr {min($from, $to)}] \
-                [expr {$x + $width / 2.0}] [expr {max($from, $to)}]
-            paint $layer
+    # Paint met1 over met2 with via1 between, inset from the ends by gap
+    proc stacked {x1 y1 x2 y2 {gap 0.1}} {
+        rect metal1 $x1 $y1 $x2 $y2
+        rect metal2 $x1 $y1 $x2 $y2
+        set x_low [+ [min $x1 $x2] 0.03]
+        set x_high [- [max $x1 $x2] 0.03]
+        set y_low [+ [min $y1 $y2] $gap]
+        set y_high [- [max $y1 $y2] $gap]
+        if {$x_high - $x_low >= 0.26 && $y_high - $y_low >= 0.26} {
+            rect via1 $x_low $y_low $x_high $y_high
         }
-    }}
+    }
 
-    # Paint a bus that steps down as each strip draws its share of the current
-    # The bus runs from start past the strips to stop, keeps its edge and grows
-    # towards grow (1 north, -1 south).
-    set taper {{start stop edge grow strips shares full least} {
-        set remaining 1.0
-        foreach from [concat $start $strips] to [concat $strips $stop] share [concat 0 $shares] {
-            set remaining [expr {$remaining - $share}]
-            set far [expr {$edge + $grow * max($least, $full * $remaining)}]
-            set x_low [expr {min($from, $to)}]
-            set x_high [expr {max($from, $to)}]
-            set y_low [expr {min($edge, $far)}]
-            set y_high [expr {max($edge, $far)}]
-            box values $x_low $y_low $x_high $y_high
-            paint metal1
-            paint metal2
-            if {$x_high - $x_low >= 0.46 && $y_high - $y_low >= 0.46} {
-                box values [expr {$x_low + 0.1}] [expr {$y_low + 0.1}] [expr {$x_high - 0.1}] [expr {$y_high - 0.1}]
-                paint via1
+    # Round a width up to 10 nm
+    proc wide {value} {
+        return [/ [ceil [- [* $value 100.0] 1e-6]] 100.0]
+    }
+
+    # Draw one strip over a finger or bar as eight pieces and an exit
+    # The strip runs from the far end of its diffusion (y = centre - side *
+    # half) to the bus edge at reach. Each piece is as wide as the current it
+    # carries at its bus end, share of strip_full. Bars and fingers break at
+    # the same heights, so that the anode and cathode strips of one pitch add
+    # up to little more than strip_full and keep about 0.33 um apart, which
+    # holds their coupling on the pad down. Each strip widens 75 nm past the
+    # break, so that the corners of a strip that widens and a neighbour that
+    # narrows there stay 0.15 um apart.
+    proc strip {x centre half side reach share contact} {
+        variable strip_full
+        variable strip_least
+        variable finger_half
+        variable pieces
+        set marks [list [- $half]]
+        for {set piece 1} {$piece < $pieces} {incr piece} {
+            lappend marks [+ [* $finger_half [- [/ [* 2.0 $piece] $pieces] 1]] 0.075]
+        }
+        lappend marks $half
+        for {set piece 1} {$piece <= $pieces} {incr piece} {
+            set from [+ $centre [* $side [lindex $marks [- $piece 1]]]]
+            set to [+ $centre [* $side [lindex $marks $piece]]]
+            set carried [min 1.0 [/ [+ [lindex $marks $piece] $half] [* 2.0 $half]]]
+            set w [wide [max $strip_least [* $strip_full $share $carried]]]
+            stacked [- $x [/ $w 2]] $from [+ $x [/ $w 2]] $to
+            set mcon_half [/ [min [- $w 0.06] $contact] 2]
+            set end [- $half 0.06]
+            set low [max [- $centre $end] [+ [min $from $to] 0.1]]
+            set high [min [+ $centre $end] [- [max $from $to] 0.1]]
+            rect mcon [- $x $mcon_half] $low [+ $x $mcon_half] $high
+        }
+        set w [wide [* $strip_full $share]]
+        set near [+ $centre [* $side $half]]
+        stacked [- $x [/ $w 2]] $near [+ $x [/ $w 2]] $reach
+    }
+
+    # Draw a strip that takes its terminal straight up to met3 through via2
+    proc rail_strip {x centre half contact} {
+        variable rail_width
+        set w $rail_width
+        set end [- $half 0.06]
+        rect metal1 [- $x [/ $w 2]] [- $centre $half] [+ $x [/ $w 2]] [+ $centre $half]
+        rect metal2 [- $x [/ $w 2]] [- $centre $half] [+ $x [/ $w 2]] [+ $centre $half]
+        rect mcon [- $x [/ [min [- $w 0.06] $contact] 2]] [- $centre $end] \
+            [+ $x [/ [min [- $w 0.06] $contact] 2]] [+ $centre $end]
+        rect via1 [- $x [/ $w 2] -0.03] [- $centre $end] [+ $x [/ $w 2] -0.03] [+ $centre $end]
+        rect via2 [- $x [/ $w 2] -0.03] [- $centre $end] [+ $x [/ $w 2] -0.03] [+ $centre $end]
+    }
+
+    # Draw a stack diode centred on (x, y) with its strips
+    # anode and cathode are each 1 (strips run north to the bus edge at their
+    # reach), -1 (south) or 0 (via2 to a met3 plate that the caller draws).
+    # columns is 1 for a 0.5 um finger with one licon column, 2 for the full
+    # finger. The bars stay put, so both kinds sit in the same p-well.
+    proc stack_diode {x y columns anode anode_reach cathode cathode_reach} {
+        variable pitch
+        variable finger_half
+        variable bar_width
+        variable bar_half
+        variable pwell_x
+        variable pwell_y
+
+        rect pwell [- $x $pwell_x] [- $y $pwell_y] [+ $x $pwell_x] [+ $y $pwell_y]
+
+        # Draw the n+ fingers with their contacts
+        # The li runs 0.085 um past the licon rows, the li rule in one direction.
+        set half [expr {$columns == 1 ? 0.25 : 0.295}]
+        set contact [expr {$columns == 1 ? 0.17 : 0.51}]
+        set li [expr {$columns == 1 ? 0.25 : 0.53}]
+        foreach k {-2 -1 0 1 2} {
+            set center [+ $x [* $k $pitch]]
+            rect ndiode [- $center $half] [- $y $finger_half] [+ $center $half] [+ $y $finger_half]
+            rect locali [- $center [/ $li 2]] [- $y $finger_half] [+ $center [/ $li 2]] [+ $y $finger_half]
+            rect ndiodec [- $center [/ $contact 2]] [- $y $finger_half -0.06] \
+                [+ $center [/ $contact 2]] [+ $y $finger_half -0.06]
+            if {$cathode == 0} {
+                rail_strip $center $y $finger_half [min $li 0.53]
+            } else {
+                strip $center $y $finger_half $cathode $cathode_reach 1.0 [min $li 0.53]
             }
         }
-    }}
+
+        # Draw the p+ bars with their contacts
+        # The outer bars face one finger and carry half the current of the others.
+        foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+            set center [+ $x [* $k $pitch]]
+            set half [/ $bar_width 2]
+            rect psd [- $center $half] [- $y $bar_half] [+ $center $half] [+ $y $bar_half]
+            rect locali [- $center 0.595] [- $y $bar_half -0.02] [+ $center 0.595] [+ $y $bar_half -0.02]
+            rect psc [- $center 0.595] [- $y $bar_half -0.12] [+ $center 0.595] [+ $y $bar_half -0.12]
+            set share [expr {abs($k) > 2 ? 0.5 : 1.0}]
+            if {$anode == 0} {
+                rail_strip $center $y [- $bar_half 0.02] 1.19
+            } else {
+                strip $center $y $bar_half $anode $anode_reach $share 1.19
+            }
+        }
+    }
+
+    # Draw a bus that steps down as the strips along it deliver or draw current
+    # The bus runs from start, where it carries the whole current, past the
+    # strips to stop. It keeps its edge and grows towards grow (1 north, -1
+    # south), and each strip takes its share off the current left.
+    proc bus {start stop edge grow strips shares} {
+        variable bus_full
+        variable bus_least
+        set left 1.0
+        foreach from [concat $start $strips] to [concat $strips $stop] share [concat 0 $shares] {
+            set left [- $left $share]
+            set far [+ $edge [* $grow [max $bus_least [* $bus_full $left]]]]
+            stacked $from $edge $to $far
+        }
+    }
 
     # Generate a device and centre it on (x, y)
-    set place {{name device x y turns parameters} {
+    proc place {name device x y turns parameters} {
         box values 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters
         select cell $name
         for {set i 0} {$i < $turns} {incr i} {rotate 90}
         set bounds [box values]
-        move e [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]um
-        move n [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]um
+        move e [- $x [/ [+ [lindex $bounds 0] [lindex $bounds 2]] 2.0]]um
+        move n [- $y [/ [+ [lindex $bounds 1] [lindex $bounds 3]] 2.0]]um
         select clear
-    }}
+    }
 
-    # Size the cell
-    set width 39.0
-    set height 34.5
+    # Draw a via stack from met1 up to met3 over a rectangle
+    proc stack_to_met3 {x1 y1 x2 y2} {
+        rect metal1 $x1 $y1 $x2 $y2
+        rect metal2 $x1 $y1 $x2 $y2
+        rect metal3 [- $x1 0.05] [- $y1 0.05] [+ $x2 0.05] [+ $y2 0.05]
+        rect via1 [+ $x1 0.03] [+ $y1 0.03] [- $x2 0.03] [- $y2 0.03]
+        rect via2 [+ $x1 0.03] [+ $y1 0.03] [- $x2 0.03] [- $y2 0.03]
+    }
 
-    # Size a stack diode about its centre
-    # The deep n-well edge is the p+ ring plus 0.13 um of p-well and the
-    # 1.03 um of n-well ring that must lie inside the deep n-well.
-    set ring_x 3.46
-    set ring_y 4.76
-    set fingers {-2.7 -1.35 0 1.35 2.7}
-    set bars {-3.375 -2.025 -0.675 0.675 2.025 3.375}
-    set deep_x [expr {$ring_x + 0.13 + 1.03}]
-    set deep_y [expr {$ring_y + 0.13 + 1.03}]
+    proc draw {} {
+        variable width
+        variable height
+        variable pitch
+        variable pwell_x
+        variable pwell_y
+        variable ring
+        variable split
+        variable bus_full
 
-    # Size the strips
-    # Anode strips are met1 over the p+ bars and cathode strips met2 over the
-    # n+ fingers, so the two terminals never overlap. Each strip is widest in
-    # the third next to its own bus, where it carries the most current. The
-    # outer bars face one finger each and carry half as much.
-    set islands {-3.96 -3.24 -2.52 -1.8 -1.08 -0.36 0.36 1.08 1.8 2.52 3.24 3.96}
-    set thirds 1.42
-    set anode_widths {0.23 0.3 0.4}
-    set outer_widths {0.23 0.23 0.23}
-    set cathode_widths {0.26 0.34 0.44}
-    set anode_end 4.65
-    set cathode_end 4.12
+        # Keep the places that the core needs
+        foreach name {x1 x2 x3 x4 y1 y4 pad_low pad_high mup_edge mdn_edge mdn_middle
+                in_y vdd_sec_x vss_sec_x} {
+            variable $name
+        }
 
-    # Set the diode centres
-    # The strip between D1 and D2 is 0.85 um, not the 0.84 um minimum. When
-    # Magic reads the GDS it grows the p-well back and closes gaps up to
-    # 0.84 um, which would join the two p-wells.
-    set x4 [expr {4.0 + $deep_x}]
-    set y4 [expr {3.0 + $deep_y}]
-    set x3 [expr {$x4 + 2 * $deep_x + 6.3}]
-    set x1 $x4
-    set y1 [expr {$y4 + 2 * $deep_y + 6.3}]
-    set x2 [expr {$x1 + 2 * ($ring_x + 0.13) + 0.85}]
-
-    # Isolate the substrate
-    # The deep n-wells drawn next replace it where they lie, because Magic
-    # holds both layers on one plane.
-    apply $rect isosub 0 0 $width $height
-
-    # Draw the deep n-wells
-    # The generator reads the box in internal units.
-    foreach {x_low y_low x_high y_high} [list \
-            [expr {$x1 - $deep_x}] [expr {$y1 - $deep_y}] [expr {$x2 + $deep_x}] [expr {$y1 + $deep_y}] \
-            [expr {$x4 - $deep_x}] [expr {$y4 - $deep_y}] [expr {$x4 + $deep_x}] [expr {$y4 + $deep_y}] \
-            [expr {$x3 - $deep_x}] [expr {$y4 - $deep_y}] [expr {$x3 + $deep_x}] [expr {$y4 + $deep_y}]] {
-        box values $x_low $y_low $x_high $y_high
-        units internal
-        sky130::deep_nwell_draw
+        load esd_network -silent
         units microns
-    }
+        snap internal
 
-    # Split the D1 and D2 p-wells
-    apply $rect nwell [expr {$x1 + $ring_x + 0.13}] [expr {$y1 - $deep_y}] \
-        [expr {$x2 - $ring_x - 0.13}] [expr {$y1 + $deep_y}]
+        # Set the diode centres
+        # Deep n-wells keep 6.3 um apart. The strip between D1 and D2 is
+        # 0.85 um, not the 0.84 um minimum. When Magic reads the GDS it grows
+        # the p-well back and closes gaps up to 0.84 um, which would join the
+        # two p-wells.
+        set deep_x [+ $pwell_x $ring]
+        set deep_y [+ $pwell_y $ring]
+        set x4 [+ 1.0 $deep_x]
+        set x1 $x4
+        set x2 [+ $x1 [* 2 $pwell_x] $split]
+        set x3 [+ $x4 [* 2 $deep_x] 6.3]
+        set mdn_edge 8.1
+        set y4 [+ $mdn_edge 0.5 $pwell_y]
+        set y1 [+ $y4 [* 2 $deep_y] 6.3]
+        set mup_edge [+ $y1 $pwell_y 0.5]
+        set pad_low [- [+ $y4 [/ [- $y1 $y4] 2]] [/ $bus_full 2]]
+        set pad_high [+ $pad_low $bus_full]
+        set pad_east [+ $x1 $pwell_x 0.04]
 
-    # Set the bus edges
-    # Every bus is 2 um of met1 over 2 um of met2 where it carries the whole
-    # 1.33 A. It narrows with the current left as the strips draw their share,
-    # down to 0.6 um.
-    set full 2.0
-    set least 0.6
-    set anode_shares {0.1 0.2 0.2 0.2 0.2 0.1}
-    set cathode_shares {0.2 0.2 0.2 0.2 0.2}
-    set pad_east 2.0
-    set collector_low [expr {$y1 + $cathode_end + 0.28}]
-    set mup_high 21.7
-    set vdd_low [expr {$y1 + $anode_end + 0.2}]
-    set mdn_low [expr {$y4 + $ring_y + 0.13 + 0.1}]
-    set pad_high 2.4
-    set vss_high [expr {$y4 - $ring_y - 0.13 - 0.1}]
+        # Isolate the substrate
+        # The deep n-wells drawn next replace it where they lie, because Magic
+        # holds both layers on one plane.
+        rect isosub 0 0 $width $height
 
-    # Place the stack diodes with their strips
-    # The generator p-well margin is cut from 0.18 um to the 0.13 um tap to
-    # n-well rule to keep the isolated p-wells small.
-    # The generator draws no finger contacts, and every finger gets mcon and
-    # via1 stacked on small met1 islands instead. A continuous met1 finger
-    # beside each anode strip would add about 3 fF a diode.
-    # Each diode's side is 1 where its anode bus lies north and -1 where it lies south.
-    foreach {name x y side anode_reach cathode_reach} [list \
-            D1 $x1 $y1 1 [expr {$collector_low + 0.3}] [expr {$mup_high - 0.3}] \
-            D2 $x2 $y1 -1 [expr {$mup_high - 0.3}] [expr {$vdd_low + 0.3}] \
-            D3 $x3 $y4 -1 [expr {$vss_high - 0.3}] [expr {$mdn_low + 0.3}] \
-            D4 $x4 $y4 1 [expr {$mdn_low + 0.3}] [expr {$pad_high - 0.3}]] {
-        apply $place X$name diode_pw2nd_05v5 $x $y 0 \
-            {w 0.5 l 8.5 nx 5 doverlap 1 sub_surround 0.13 vias 0}
-        foreach bar $bars {
-            set center [expr {$x + $bar}]
-            apply $rect mcon [expr {$center - 0.085}] [expr {$y - 4.59}] \
-                [expr {$center + 0.085}] [expr {$y + 4.59}]
-            set widths [expr {abs($bar) > 3.0 ? $outer_widths : $anode_widths}]
-            apply $strip metal1 $center [expr {$y - $side * $anode_end}] \
-                [expr {$y - $side * $thirds}] [expr {$y + $side * $thirds}] $anode_reach $widths
+        # Draw the deep n-wells
+        # The generator reads the box in internal units.
+        foreach {x_low y_low x_high y_high} [list \
+                [- $x1 $deep_x] [- $y1 $deep_y] [+ $x2 $deep_x] [+ $y1 $deep_y] \
+                [- $x4 $deep_x] [- $y4 $deep_y] [+ $x4 $deep_x] [+ $y4 $deep_y] \
+                [- $x3 $deep_x] [- $y4 $deep_y] [+ $x3 $deep_x] [+ $y4 $deep_y]] {
+            box values $x_low $y_low $x_high $y_high
+            units internal
+            sky130::deep_nwell_draw
+            units microns
         }
-        foreach finger $fingers {
-            set center [expr {$x + $finger}]
-            foreach island $islands {
-                set middle [expr {$y + $island}]
-                apply $rect mcon [expr {$center - 0.085}] [expr {$middle - 0.085}] \
-                    [expr {$center + 0.085}] [expr {$middle + 0.085}]
-                apply $rect metal1 [expr {$center - 0.16}] [expr {$middle - 0.13}] \
-                    [expr {$center + 0.16}] [expr {$middle + 0.13}]
-                apply $rect via1 [expr {$center - 0.13}] [expr {$middle - 0.13}] \
-                    [expr {$center + 0.13}] [expr {$middle + 0.13}]
+
+        # Split the D1 and D2 p-wells
+        rect nwell [+ $x1 $pwell_x] [- $y1 $deep_y] [- $x2 $pwell_x] [+ $y1 $deep_y]
+
+        # Draw the four stack diodes
+        # D1 hands the pad to MUP, D2 MUP to VDD, D3 VSS to MDN and D4 MDN to
+        # the pad. Both diodes on the pad reach the pad bus between the rows,
+        # and the rail side of D2 and D3 rises straight to met3.
+        stack_diode $x1 $y1 1 -1 $pad_high 1 $mup_edge
+        stack_diode $x2 $y1 2 1 $mup_edge 0 0
+        stack_diode $x3 $y4 2 0 0 -1 $mdn_edge
+        stack_diode $x4 $y4 1 -1 $mdn_edge 1 $pad_low
+
+        # List the strip positions of each diode from west to east
+        foreach {name x} [list 1 $x1 2 $x2 3 $x3 4 $x4] {
+            set bars$name [lmap k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {+ $x [* $k $pitch]}]
+            set fingers$name [lmap k {-2 -1 0 1 2} {+ $x [* $k $pitch]}]
+        }
+        set bar_shares {0.1 0.2 0.2 0.2 0.2 0.1}
+        set finger_shares {0.2 0.2 0.2 0.2 0.2}
+
+        # Run the pad bus between the rows, west edge to the D1 and D4 strips
+        stacked 0 $pad_low $pad_east $pad_high
+
+        # Run the MUP bus from the D1 cathodes to the D2 anodes
+        set mup_middle [/ [+ [lindex $fingers1 end] [lindex $bars2 0]] 2]
+        bus $mup_middle [- $x1 5.6] $mup_edge 1 [lreverse $fingers1] $finger_shares
+        bus $mup_middle [+ $x2 6.8] $mup_edge 1 $bars2 $bar_shares
+
+        # Run the MDN bus from the D3 cathodes to the D4 anodes
+        set mdn_middle [/ [+ [lindex $bars4 end] [lindex $fingers3 0]] 2]
+        bus $mdn_middle [- $x4 6.8] $mdn_edge -1 [lreverse $bars4] $bar_shares
+        bus $mdn_middle [+ $x3 5.6] $mdn_edge -1 $fingers3 $finger_shares
+
+        # Tie the D1 and D2 deep n-well to MUP and the D4 one to MDN
+        # Each ring's li runs 0.03 um outside its deep n-well, under the bus.
+        set mup_ring [+ $y1 $deep_y 0.03]
+        set mdn_ring [- $y4 $deep_y 0.03]
+        rect mcon [- $x1 4.5] [- $mup_ring 0.085] [+ $x2 6.5] [+ $mup_ring 0.085]
+        rect mcon [- $x4 6.5] [- $mdn_ring 0.085] [+ $x4 6.5] [+ $mdn_ring 0.085]
+
+        # Collect VDD on met3 over D2 and take it down the cell on met4
+        # The met4 route keeps clear of the pad bus and of D4.
+        set vdd_west [- $x2 4.0]
+        set vdd_east [+ $x2 4.0]
+        set plate_high [+ $y1 $pwell_y]
+        rect metal3 [- $x2 6.8] [- $y1 $pwell_y] [+ $x2 6.8] $plate_high
+        rect metal4 $vdd_west 0 $vdd_east $plate_high
+        rect via3 [+ $vdd_west 0.1] [- $y1 $pwell_y -0.1] [- $vdd_east 0.1] [- $plate_high 0.1]
+
+        # Collect VSS on met3 over D3 and run it to the south edge
+        rect metal3 [- $x3 6.8] 0 [+ $x3 6.8] [+ $y4 $pwell_y]
+
+        # Tie the D3 deep n-well to VDD at its west side
+        # The met3 island stays 0.7 um clear of the VSS plate.
+        set d3_ring [- $x3 $deep_x 0.03]
+        stack_to_met3 [- $d3_ring 0.25] [- $y4 3.0] [+ $d3_ring 0.25] [+ $y4 3.0]
+        rect mcon [- $d3_ring 0.085] [- $y4 2.9] [+ $d3_ring 0.085] [+ $y4 2.9]
+        rect via3 [- $d3_ring 0.2] [- $y4 2.9] [+ $d3_ring 0.2] [+ $y4 2.9]
+
+        # Place R_S along x between the rows and chain its segments
+        set segment 16.0
+        set head [+ [/ $segment 2] 1.08]
+        set resistor_y [/ [+ $pad_low $pad_high] 2]
+        set resistor_x [+ $pad_east $head 1.35]
+        place XRs res_generic_po $resistor_x $resistor_y 1 [list w 1 l $segment nx 3 guard 0]
+        set west_head [- $resistor_x $head]
+        set east_head [+ $resistor_x $head]
+        set segment_low [- $resistor_y 1.21]
+        set segment_high [+ $resistor_y 1.21]
+        rect metal1 [- $pad_east 0.1] [- $segment_low 0.45] $west_head [+ $segment_low 0.45]
+        rect metal1 [- $east_head 1.0] [- $segment_low 0.45] [+ $east_head 1.0] [+ $resistor_y 0.45]
+        rect metal1 [- $west_head 1.0] [- $resistor_y 0.45] [+ $west_head 1.0] [+ $segment_high 0.45]
+
+        # Place the secondary pair, the bleeders and their rails
+        # Each secondary diode is one 0.5 x 14 um finger with its ring 0.34 um
+        # away on every side.
+        set diode_x 41.0
+        set sec_dn_y 12.0
+        set sec_up_y 33.0
+        set fet_x 45.0
+        set bleed_up_y 43.5
+        set bleed_dn_y 1.8
+        set vdd_sec_x 48.0
+        set vss_sec_x 49.5
+        place XDsec_dn diode_pw2nd_05v5 $diode_x $sec_dn_y 0 {w 0.5 l 14}
+        place XDsec_up diode_pd2nw_05v5 $diode_x $sec_up_y 0 {w 0.5 l 14}
+        place XMbleed_up pfet_01v8 $fet_x $bleed_up_y 0 {w 0.42 l 3 viagr 100}
+        place XMbleed_dn nfet_01v8 $fet_x $bleed_dn_y 0 {w 0.42 l 3 viagr 100}
+        rect metal2 $vdd_sec_x 0 [+ $vdd_sec_x 1.0] $height
+        rect metal2 $vss_sec_x 0 [+ $vss_sec_x 1.0] $height
+
+        # Contact each secondary diode's ring on all four sides
+        # The p+ ring of the n-diode brings its spreading resistance to about
+        # 50 ohm. The met1 ring goes to VSS_SEC, or VDD_SEC for the n-tap ring
+        # of the p-diode.
+        foreach {y line} [list $sec_dn_y $vss_sec_x $sec_up_y $vdd_sec_x] {
+            foreach sign {1 -1} {
+                set side [+ $diode_x [* $sign 0.675]]
+                rect mcon [- $side 0.085] [- $y 7.125] [+ $side 0.085] [+ $y 7.125]
+                rect metal1 [- $side 0.145] [- $y 7.57] [+ $side 0.145] [+ $y 7.57]
+                set end [+ $y [* $sign 7.425]]
+                rect mcon [- $diode_x 0.375] [- $end 0.085] [+ $diode_x 0.375] [+ $end 0.085]
+                rect metal1 [- $diode_x 0.82] [- $end 0.145] [+ $diode_x 0.82] [+ $end 0.145]
             }
-            apply $strip metal2 $center [expr {$y + $side * $cathode_end}] \
-                [expr {$y + $side * $thirds}] [expr {$y - $side * $thirds}] $cathode_reach $cathode_widths
+            rect metal1 [+ $diode_x 0.53] [- $y 0.4] [+ $line 1.0] [+ $y 0.4]
+            rect via1 [+ $line 0.1] [- $y 0.35] [+ $line 0.9] [+ $y 0.35]
+        }
+
+        # Run IN from R_S past the secondary pair to the east edge
+        set in_y $segment_high
+        rect metal1 [- $east_head 1.0] [- $in_y 0.45] $width [+ $in_y 0.45]
+        rect metal2 [- $diode_x 0.4] [- $sec_dn_y 6.9] [+ $diode_x 0.4] [+ $sec_up_y 6.9]
+        rect via1 [- $diode_x 0.35] [- $in_y 0.35] [+ $diode_x 0.35] [+ $in_y 0.35]
+        foreach y [list $sec_dn_y $sec_up_y] {
+            rect via1 [- $diode_x 0.13] [- $y 6.8] [+ $diode_x 0.13] [+ $y 6.8]
+        }
+        rect metal2 [- $width 1.1] [- $in_y 0.5] $width [+ $in_y 0.5]
+        rect via1 [- $width 1.0] [- $in_y 0.4] [- $width 0.1] [+ $in_y 0.4]
+
+        # Feed MUP to the pull-up drain from the east end of its bus
+        set mup_x [+ $x2 6.3]
+        stacked [- $mup_x 0.4] $mup_edge [+ $mup_x 0.4] [+ $bleed_up_y 0.4]
+        rect metal1 $mup_x [- $bleed_up_y 0.4] [- $fet_x 3.0] [+ $bleed_up_y 0.4]
+        rect metal1 [- $fet_x 3.0] [- $bleed_up_y 0.21] [- $fet_x 1.53] [+ $bleed_up_y 0.21]
+
+        # Feed MDN to the pull-down drain from the east end of its bus
+        set mdn_x [+ $x3 5.55]
+        rect metal2 [- $mdn_x 0.25] [- $bleed_dn_y 0.4] [+ $mdn_x 0.25] [- $mdn_edge 0.5]
+        rect metal2 [- $mdn_x 0.25] [- $bleed_dn_y 0.4] [- $fet_x 2.3] [+ $bleed_dn_y 0.4]
+        rect metal1 [- $fet_x 3.1] [- $bleed_dn_y 0.21] [- $fet_x 1.53] [+ $bleed_dn_y 0.21]
+        rect via1 [- $fet_x 3.0] [- $bleed_dn_y 0.15] [- $fet_x 2.4] [+ $bleed_dn_y 0.15]
+
+        # Tie the bleeder sources and gates
+        foreach {y source gate} [list $bleed_up_y $vdd_sec_x $vss_sec_x $bleed_dn_y $vss_sec_x $vdd_sec_x] {
+            rect metal1 [+ $fet_x 1.53] [- $y 0.21] [+ $source 1.0] [+ $y 0.21]
+            rect via1 [+ $source 0.1] [- $y 0.15] [+ $source 0.9] [+ $y 0.15]
+            rect metal1 [- $fet_x 0.3] [+ $y 0.4] [+ $fet_x 0.3] [+ $y 1.95]
+            rect metal1 [- $fet_x 0.3] [+ $y 1.55] [+ $gate 1.0] [+ $y 1.95]
+            rect via1 [+ $gate 0.1] [+ $y 1.6] [+ $gate 0.9] [+ $y 1.9]
+        }
+
+        # Label the ports in schematic order
+        set index 0
+        foreach {name layer x_low y_low x_high y_high} [list \
+                PAD metal2 0 $pad_low 1.0 $pad_high \
+                IN metal2 [- $width 1.0] [- $in_y 0.4] $width [+ $in_y 0.4] \
+                MUP metal2 [- $x1 5.6] $mup_edge [- $x1 4.6] [+ $mup_edge 1.0] \
+                MDN metal2 [- $mdn_middle 0.5] [- $mdn_edge $bus_full] [+ $mdn_middle 0.5] [- $mdn_edge $bus_full -1.0] \
+                VDD metal4 $vdd_west 0 $vdd_east 1.0 \
+                VSS metal3 [- $x3 6.8] 0 [+ $x3 6.8] 1.0 \
+                VDD_SEC metal2 $vdd_sec_x [- $height 1.0] [+ $vdd_sec_x 1.0] $height \
+                VSS_SEC metal2 $vss_sec_x 0 [+ $vss_sec_x 1.0] 1.0] {
+            box values $x_low $y_low $x_high $y_high
+            label $name c $layer
+            port make [incr index]
         }
     }
+}
 
-    # List the strip positions of each diode from west to east
-    foreach {name x} [list 1 $x1 2 $x2 3 $x3 4 $x4] {
-        set anodes$name [lmap bar $bars {expr {$x + $bar}}]
-        set cathodes$name [lmap finger $fingers {expr {$x + $finger}}]
-    }
-
-    # Run the PAD trunk and the D1 anode collector
-    apply $bus 0 [expr {$pad_high - $full}] $pad_east [expr {$collector_low + $full}]
-    apply $taper 0 [expr {$x1 + 3.575}] $collector_low 1 $anodes1 $anode_shares $full $least
-
-    # Run the MUP bus from the D1 cathodes to the D2 anodes
-    set mup_middle [expr {($x1 + $x2) / 2.0}]
-    apply $taper $mup_middle [expr {$x1 - 3.0}] $mup_high -1 [lreverse $cathodes1] $cathode_shares $full $least
-    apply $taper $mup_middle [expr {$x2 + 3.575}] $mup_high -1 $anodes2 $anode_shares $full $least
-
-    # Bring MUP to the north edge along the D2 west strip
-    set mup_x [expr {$x2 - 3.375}]
-    apply $rect metal1 [expr {$mup_x - 0.115}] [expr {$y1 + 4.5}] [expr {$mup_x + 0.115}] [expr {$height - 1.0}]
-    apply $rect metal1 [expr {$mup_x - 0.3}] [expr {$height - 1.0}] [expr {$mup_x + 0.115}] [expr {$height - 0.2}]
-    apply $rect metal2 [expr {$x1 - 2.9}] [expr {$height - 1.0}] [expr {$mup_x + 0.115}] $height
-    apply $rect via1 [expr {$mup_x - 0.27}] [expr {$height - 0.9}] [expr {$mup_x + 0.085}] [expr {$height - 0.3}]
-
-    # Run the VDD plate to the north edge and down to the D3 ring
-    # The ring is tied on its east side, since the MDN bus covers its north side.
-    set vdd_west [expr {$x2 - 2.89}]
-    set vdd_x 28.9
-    set d3_ring_x [expr {$x3 + $deep_x + 0.03}]
-    apply $rect metal2 $vdd_west $vdd_low [expr {$x2 + 3.36}] $height
-    apply $rect metal2 $vdd_west [expr {$height - 1.0}] [expr {$vdd_x + 0.5}] $height
-    apply $rect metal2 $vdd_x 8.6 [expr {$vdd_x + 0.5}] $height
-    apply $rect metal1 [expr {$d3_ring_x - 0.115}] 8.6 [expr {$vdd_x + 0.5}] 9.6
-    apply $rect mcon [expr {$d3_ring_x - 0.085}] 8.7 [expr {$d3_ring_x + 0.085}] 9.5
-    apply $rect via1 [expr {$vdd_x + 0.05}] 8.7 [expr {$vdd_x + 0.45}] 9.5
-
-    # Run the MDN bus from the D3 cathodes to the D4 anodes and tie the D4 ring
-    set mdn_middle [expr {($x4 + $x3) / 2.0}]
-    set mdn_east 28.6
-    set d4_ring_x [expr {$x4 + $deep_x + 0.03}]
-    apply $taper $mdn_middle [expr {$x4 - 3.575}] $mdn_low 1 [lreverse $anodes4] $anode_shares $full $least
-    apply $taper $mdn_middle [expr {$x3 + 3.0}] $mdn_low 1 $cathodes3 $cathode_shares $full $least
-    apply $rect metal2 [expr {$x3 + 3.0}] $mdn_low $mdn_east [expr {$mdn_low + $least}]
-    apply $rect mcon [expr {$d4_ring_x - 0.085}] [expr {$mdn_low + 0.1}] \
-        [expr {$d4_ring_x + 0.085}] [expr {$y4 + $deep_y}]
-
-    # Bring MDN to the south edge
-    apply $rect metal2 13.6 0 18.6 1.0
-    apply $rect metal2 15.6 1.0 16.6 [expr {$mdn_low + 0.5}]
-
-    # Run the D4 cathode bus to the PAD trunk
-    apply $taper 0 [expr {$x4 + 3.0}] $pad_high -1 $cathodes4 $cathode_shares $full $least
-
-    # Run the VSS bus to the south edge
-    apply $bus [expr {$x3 - 3.49}] 0 [expr {$x3 + 3.49}] $vss_high
-
-    # Place R_S along x and chain its segments
-    set segment 16.0
-    set head [expr {$segment / 2 + 1.08}]
-    set resistor_x [expr {5.0 + $head + 1.07}]
-    set resistor_y [expr {($y4 + $y1) / 2.0}]
-    apply $place XRs res_generic_po $resistor_x $resistor_y 1 [list w 1 l $segment nx 3 guard 0]
-    set west_head [expr {$resistor_x - $head}]
-    set east_head [expr {$resistor_x + $head}]
-    set segment_low [expr {$resistor_y - 1.21}]
-    set segment_high [expr {$resistor_y + 1.21}]
-    apply $rect metal1 $pad_east [expr {$segment_low - 0.45}] $west_head [expr {$segment_low + 0.45}]
-    apply $rect metal1 [expr {$east_head - 1.0}] [expr {$segment_low - 0.45}] \
-        [expr {$east_head + 1.0}] [expr {$resistor_y + 0.45}]
-    apply $rect metal1 [expr {$west_head - 1.0}] [expr {$resistor_y - 0.45}] \
-        [expr {$west_head + 1.0}] [expr {$segment_high + 0.45}]
-
-    # Place the secondary pair and the bleeders
-    set diode_x 31.5
-    set fet_x 32.0
-    set vdd_sec_x 35.1
-    set vss_sec_x 36.5
-    set sec_dn_y 12.5
-    set sec_up_y 24.5
-    set bleed_up_y 30.0
-    set bleed_dn_y 6.0
-    apply $place XDsec_dn diode_pw2nd_05v5 $diode_x $sec_dn_y 0 {w 1.5 l 3.5}
-    apply $place XDsec_up diode_pd2nw_05v5 $diode_x $sec_up_y 0 {w 1.5 l 3.5}
-    apply $place XMbleed_up pfet_01v8 $fet_x $bleed_up_y 0 {w 0.42 l 3 viagr 100}
-    apply $place XMbleed_dn nfet_01v8 $fet_x $bleed_dn_y 0 {w 0.42 l 3 viagr 100}
-
-    # Run VDD_SEC and VSS_SEC
-    apply $rect metal2 $vdd_sec_x [expr {$bleed_dn_y + 1.3}] [expr {$vdd_sec_x + 1.0}] $height
-    apply $rect metal2 $vss_sec_x 0 [expr {$vss_sec_x + 1.0}] [expr {$bleed_up_y + 1.95}]
-
-    # Run IN to the secondary pair and the east edge
-    apply $rect metal1 [expr {$east_head - 1.0}] [expr {$segment_high - 0.45}] $width [expr {$segment_high + 0.45}]
-    apply $rect metal1 [expr {$diode_x - 0.4}] $sec_dn_y [expr {$diode_x + 0.4}] $sec_up_y
-    apply $rect metal2 [expr {$width - 1.1}] [expr {$segment_high - 0.5}] $width [expr {$segment_high + 0.5}]
-    apply $rect via1 [expr {$width - 1.0}] [expr {$segment_high - 0.4}] [expr {$width - 0.1}] [expr {$segment_high + 0.4}]
-
-    # Tie the secondary diode rings
-    set ring [expr {$diode_x + 1.175}]
-    foreach {y line} [list $sec_dn_y $vss_sec_x $sec_up_y $vdd_sec_x] {
-        apply $rect mcon [expr {$ring - 0.085}] [expr {$y - 1.5}] [expr {$ring + 0.085}] [expr {$y + 1.5}]
-        apply $rect metal1 [expr {$ring - 0.145}] [expr {$y - 1.56}] [expr {$ring + 0.145}] [expr {$y + 1.56}]
-        apply $rect metal1 [expr {$ring - 0.145}] [expr {$y - 0.4}] [expr {$line + 1.0}] [expr {$y + 0.4}]
-        apply $rect via1 [expr {$line + 0.1}] [expr {$y - 0.35}] [expr {$line + 0.9}] [expr {$y + 0.35}]
-    }
-
-    # Feed MUP to the pull-up drain, tying the shared ring on the way
-    set shared_ring_x [expr {$x2 + $deep_x + 0.03}]
-    apply $rect metal1 [expr {$x2 + 3.375 - 0.115}] [expr {$bleed_up_y - 0.4}] [expr {$fet_x - 3.0}] [expr {$bleed_up_y + 0.4}]
-    apply $rect metal1 [expr {$fet_x - 3.0}] [expr {$bleed_up_y - 0.21}] [expr {$fet_x - 1.53}] [expr {$bleed_up_y + 0.21}]
-    apply $rect mcon [expr {$shared_ring_x - 0.085}] [expr {$bleed_up_y - 0.3}] \
-        [expr {$shared_ring_x + 0.085}] [expr {$bleed_up_y + 0.3}]
-
-    # Feed MDN to the pull-down drain
-    apply $rect metal2 [expr {$mdn_east - 0.4}] [expr {$bleed_dn_y - 0.4}] $mdn_east [expr {$mdn_low + 0.5}]
-    apply $rect metal2 [expr {$mdn_east - 0.4}] [expr {$bleed_dn_y - 0.4}] [expr {$fet_x - 2.3}] [expr {$bleed_dn_y + 0.4}]
-    apply $rect metal1 [expr {$fet_x - 3.1}] [expr {$bleed_dn_y - 0.21}] [expr {$fet_x - 1.53}] [expr {$bleed_dn_y + 0.21}]
-    apply $rect via1 [expr {$fet_x - 3.0}] [expr {$bleed_dn_y - 0.15}] [expr {$fet_x - 2.4}] [expr {$bleed_dn_y + 0.15}]
-
-    # Tie the bleeder sources and gates
-    foreach {y source gate} [list $bleed_up_y $vdd_sec_x $vss_sec_x $bleed_dn_y $vss_sec_x $vdd_sec_x] {
-        apply $rect metal1 [expr {$fet_x + 1.53}] [expr {$y - 0.21}] [expr {$source + 1.0}] [expr {$y + 0.21}]
-        apply $rect via1 [expr {$source + 0.1}] [expr {$y - 0.15}] [expr {$source + 0.9}] [expr {$y + 0.15}]
-        apply $rect metal1 [expr {$fet_x - 0.3}] [expr {$y + 0.4}] [expr {$fet_x + 0.3}] [expr {$y + 1.95}]
-        apply $rect metal1 [expr {$fet_x - 0.3}] [expr {$y + 1.55}] [expr {$gate + 1.0}] [expr {$y + 1.95}]
-        apply $rect via1 [expr {$gate + 0.1}] [expr {$y + 1.6}] [expr {$gate + 0.9}] [expr {$y + 1.9}]
-    }
-
-    # Label the ports in schematic order
-    set index 0
-    foreach {name x_low y_low x_high y_high} [list \
-            PAD 0 [expr {$y4 + 5.5}] 1.0 [expr {$y1 - 5.5}] \
-            IN [expr {$width - 1.0}] [expr {$segment_high - 0.4}] $width [expr {$segment_high + 0.4}] \
-            MUP [expr {$x1 - 2.9}] [expr {$height - 1.0}] [expr {$x1 + 3.4}] $height \
-            MDN 13.6 0 18.6 1.0 \
-            VDD [expr {$x2 - 2.89}] [expr {$height - 1.0}] [expr {$x2 + 3.36}] $height \
-            VSS [expr {$x3 - 3.49}] 0 [expr {$x3 + 3.49}] 1.0 \
-            VDD_SEC $vdd_sec_x [expr {$height - 1.0}] [expr {$vdd_sec_x + 1.0}] $height \
-            VSS_SEC $vss_sec_x 0 [expr {$vss_sec_x + 1.0}] 1.0] {
-        box values $x_low $y_low $x_high $y_high
-        label $name c metal2
-        port make [incr index]
-    }
-
-    select top cell
-    units {*}$saved_units
+proc draw_esd_network {} {
+    esd_network::draw
 }
 
 # Draw rx_input_pair, two rows ABBA and BAAB, in the open Magic session
@@ -525,9 +615,9 @@ proc draw_rx_input_pair {} {
     rx_input_pair::draw
 }
 
-# Paint a rectangle
+# Paint a rectangle given by two corners
 proc core_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
 }
 
@@ -536,6 +626,40 @@ proc core_port {name layer index x1 y1 x2 y2} {
     core_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
+}
+
+# Draw a closed ring of four sides, offset outside a box and wide across
+# Each side's contacts stop 0.3 um short of the corners to keep their spacing.
+proc core_ring {x_low y_low x_high y_high offset wide layers contacts} {
+    set west [expr {$x_low - $offset - $wide}]
+    set south [expr {$y_low - $offset - $wide}]
+    set east [expr {$x_high + $offset + $wide}]
+    set north [expr {$y_high + $offset + $wide}]
+    set inner [expr {$offset}]
+    foreach {x1 y1 x2 y2} [list \
+            $west $south [expr {$x_low - $inner}] $north \
+            [expr {$x_high + $inner}] $south $east $north \
+            $west $south $east [expr {$y_low - $inner}] \
+            $west [expr {$y_high + $inner}] $east $north] {
+        foreach {layer grow} $layers {
+            core_rect $layer [expr {$x1 + $grow}] [expr {$y1 + $grow}] [expr {$x2 - $grow}] [expr {$y2 - $grow}]
+        }
+    }
+    set middle [expr {$offset + $wide / 2.0}]
+    set west [expr {$x_low - $middle}]
+    set south [expr {$y_low - $middle}]
+    set east [expr {$x_high + $middle}]
+    set north [expr {$y_high + $middle}]
+    foreach {layer half} $contacts {
+        set end [expr {$half + 0.3}]
+        foreach {x1 y1 x2 y2} [list \
+                [expr {$west - $half}] [expr {$south + $end}] [expr {$west + $half}] [expr {$north - $end}] \
+                [expr {$east - $half}] [expr {$south + $end}] [expr {$east + $half}] [expr {$north - $end}] \
+                [expr {$west + $end}] [expr {$south - $half}] [expr {$east - $end}] [expr {$south + $half}] \
+                [expr {$west + $end}] [expr {$north - $half}] [expr {$east - $end}] [expr {$north + $half}]] {
+            core_rect $layer $x1 $y1 $x2 $y2
+        }
+    }
 }
 
 proc draw_core {} {
@@ -547,8 +671,8 @@ proc draw_core {} {
     snap internal
 
     # Stack the pad networks with PADN's flipped, so both lower stacks face the gap
-    set width 39.0
-    set height 34.5
+    set width $esd_network::width
+    set height $esd_network::height
     set gap 2.0
     set north [expr {$height + $gap}]
     set top [expr {$north + $height}]
@@ -559,9 +683,37 @@ proc draw_core {} {
     getcell esd_network
     identify Xesdp
 
-    # Place the pair east of the gap, mirrored about the same line as the networks
+    # Set the guard rings around the ESD half
+    # The p+ ring on VSS_SEC lies 1 um outside the networks. The n-well ring
+    # on VDD_ESD lies 3.5 um outside them, so that it keeps the 4.5 um
+    # deep n-well to n-well spacing from the D1 and D4 wells, 1 um inside
+    # the west edge.
+    set p_offset 1.0
+    set p_wide 0.8
+    set n_offset 3.5
+    set n_wide 1.0
+    set marker [expr {$p_offset + $p_wide + 0.8}]
+
+    # Isolate the substrate around and between the networks
+    # The networks mark their own area, so the ring frame and the gap are
+    # painted around them and never over them.
+    core_rect isosub [expr {-$marker}] [expr {-$marker}] 0 [expr {$top + $marker}]
+    core_rect isosub $width [expr {-$marker}] [expr {$width + $marker}] [expr {$top + $marker}]
+    core_rect isosub 0 [expr {-$marker}] $width 0
+    core_rect isosub 0 $top $width [expr {$top + $marker}]
+    core_rect isosub 0 $height $width $north
+
+    # Draw the p+ ring on VSS_SEC
+    core_ring 0 0 $width $top $p_offset $p_wide \
+        {psd 0 locali 0.06 metal1 0} {psc 0.255 mcon 0.265}
+
+    # Draw the n-well ring on VDD_ESD
+    core_ring 0 0 $width $top $n_offset $n_wide \
+        {nwell 0 nsd 0.3 locali 0.415 metal1 0.355} {nsc 0.085 mcon 0.085}
+
+    # Place the pair east of the rings, mirrored about the gap's middle line
     set middle [expr {$height + $gap / 2.0}]
-    set pair_west 44.0
+    set pair_west [expr {$width + $n_offset + $n_wide + 2.0}]
     set pair_x [expr {$pair_west + 6.425}]
     box values 0 0 0 0
     getcell rx_input_pair
@@ -572,53 +724,66 @@ proc draw_core {} {
     move n [expr {$middle - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]um
     select clear
 
-    # Bridge the lower-stack grounds across the gap
-    core_rect metal2 20.67 $height 27.65 $north
-    core_rect metal2 36.5 $height 37.5 $north
+    # Bridge VSS_ESD on met3, VDD_ESD on met4 and the secondary rails across the gap
+    set vss_west [expr {$esd_network::x3 - 6.8}]
+    set vss_east [expr {$esd_network::x3 + 6.8}]
+    set vdd_west [expr {$esd_network::x2 - 4.0}]
+    set vdd_east [expr {$esd_network::x2 + 4.0}]
+    core_rect metal3 $vss_west $height $vss_east $north
+    core_rect metal4 $vdd_west $height $vdd_east $north
+    core_rect metal2 $esd_network::vdd_sec_x $height [expr {$esd_network::vdd_sec_x + 1.0}] $north
+    core_rect metal2 $esd_network::vss_sec_x $height [expr {$esd_network::vss_sec_x + 1.0}] $north
 
-    # Run each gate line from its network to the pair
-    set in_low 18.8
-    set in_high 19.6
-    foreach {y_in y_gate} [list [expr {$north + $in_low}] [expr {$middle + 10.0}] \
-            [expr {$height - $in_high}] [expr {$middle - 10.0}]] {
-        set y_high [expr {$y_in + 0.8}]
-        core_rect metal2 [expr {$width - 1.0}] $y_in 41.4 $y_high
-        core_rect metal2 40.6 [expr {min($y_in, $y_gate - 0.2)}] 41.4 [expr {max($y_high, $y_gate + 0.2)}]
-        core_rect metal2 40.6 [expr {$y_gate - 0.2}] $pair_west [expr {$y_gate + 0.2}]
+    # Tie the VSS_SEC rails to the east side of the p+ ring
+    set ring_east [expr {$width + $p_offset}]
+    core_rect metal2 $esd_network::vss_sec_x $height [expr {$ring_east + $p_wide}] $north
+    core_rect via1 [expr {$ring_east + 0.1}] [expr {$height + 0.1}] [expr {$ring_east + $p_wide - 0.1}] [expr {$north - 0.1}]
+
+    # Tie the n-well ring to VDD_ESD at its west side through a via stack
+    set ring_west [expr {-$n_offset - $n_wide / 2.0}]
+    core_rect metal4 [expr {$ring_west - 0.4}] $height $vdd_west $north
+    core_rect metal3 [expr {$ring_west - 0.35}] [expr {$height + 0.05}] [expr {$ring_west + 0.35}] [expr {$north - 0.05}]
+    core_rect metal2 [expr {$ring_west - 0.3}] [expr {$height + 0.1}] [expr {$ring_west + 0.3}] [expr {$north - 0.1}]
+    foreach layer {via1 via2 via3} {
+        core_rect $layer [expr {$ring_west - 0.25}] [expr {$height + 0.15}] [expr {$ring_west + 0.25}] [expr {$north - 0.15}]
     }
 
-    # Ring VDD_ESD on met3 to the west and VDD_SEC to the east
-    foreach {x1 x2 far} {13.76 20.01 -3.0 35.1 36.1 62.0} {
-        set strap_low [expr {min($far, $x1)}]
-        set strap_high [expr {max($far + 2.0, $x2)}]
-        core_rect metal2 $x1 $top $x2 [expr {$top + 2.0}]
-        core_rect via2 [expr {$x1 + 0.2}] [expr {$top + 0.7}] [expr {$x2 - 0.2}] [expr {$top + 1.8}]
-        core_rect metal3 $strap_low [expr {$top + 0.5}] $strap_high [expr {$top + 2.5}]
-        core_rect metal2 $x1 -2.0 $x2 0
-        core_rect via2 [expr {$x1 + 0.2}] -1.8 [expr {$x2 - 0.2}] -0.7
-        core_rect metal3 $strap_low -2.5 $strap_high -0.5
-        core_rect metal3 $far -2.5 [expr {$far + 2.0}] [expr {$top + 2.5}]
+    # Run each gate line from its network to the pair
+    set in_y $esd_network::in_y
+    set jog [expr {$width + $n_offset + $n_wide + 0.6}]
+    foreach {y_in y_gate} [list [expr {$north + $in_y - 0.4}] [expr {$middle + 10.0}] \
+            [expr {$height - $in_y - 0.4}] [expr {$middle - 10.0}]] {
+        set y_high [expr {$y_in + 0.8}]
+        core_rect metal2 [expr {$width - 1.0}] $y_in [expr {$jog + 0.8}] $y_high
+        core_rect metal2 $jog [expr {min($y_in, $y_gate - 0.2)}] [expr {$jog + 0.8}] [expr {max($y_high, $y_gate + 0.2)}]
+        core_rect metal2 $jog [expr {$y_gate - 0.2}] $pair_west [expr {$y_gate + 0.2}]
     }
 
     # Label the core's ports in the schematic's order
     set pair_east [expr {$pair_west + 12.85}]
+    set pad_low $esd_network::pad_low
+    set pad_high $esd_network::pad_high
+    set mup_edge $esd_network::mup_edge
+    set mdn_edge $esd_network::mdn_edge
+    set mup_x [expr {$esd_network::x1 - 5.6}]
+    set mdn_x [expr {$esd_network::mdn_middle - 0.5}]
     set index 0
     foreach {name layer x1 y1 x2 y2} [list \
-            PADP metal2 0 [expr {$north + 15.0}] 1.0 [expr {$north + 16.0}] \
-            PADN metal2 0 [expr {$height - 16.0}] 1.0 [expr {$height - 15.0}] \
-            INP metal2 40.6 [expr {$middle + 9.8}] 41.4 [expr {$middle + 10.2}] \
-            INN metal2 40.6 [expr {$middle - 10.2}] 41.4 [expr {$middle - 9.8}] \
-            MUPP metal2 5.72 [expr {$top - 1.0}] 12.02 $top \
-            MDNP metal2 13.6 $north 18.6 [expr {$north + 0.5}] \
-            MUPN metal2 5.72 0 12.02 1.0 \
-            MDNN metal2 13.6 [expr {$height - 0.5}] 18.6 $height \
+            PADP metal2 0 [expr {$north + $pad_low}] 1.0 [expr {$north + $pad_high}] \
+            PADN metal2 0 [expr {$height - $pad_high}] 1.0 [expr {$height - $pad_low}] \
+            INP metal2 $jog [expr {$middle + 9.8}] [expr {$jog + 0.8}] [expr {$middle + 10.2}] \
+            INN metal2 $jog [expr {$middle - 10.2}] [expr {$jog + 0.8}] [expr {$middle - 9.8}] \
+            MUPP metal2 $mup_x [expr {$north + $mup_edge}] [expr {$mup_x + 1.0}] [expr {$north + $mup_edge + 1.0}] \
+            MDNP metal2 $mdn_x [expr {$north + $mdn_edge - 1.0}] [expr {$mdn_x + 1.0}] [expr {$north + $mdn_edge}] \
+            MUPN metal2 $mup_x [expr {$height - $mup_edge - 1.0}] [expr {$mup_x + 1.0}] [expr {$height - $mup_edge}] \
+            MDNN metal2 $mdn_x [expr {$height - $mdn_edge}] [expr {$mdn_x + 1.0}] [expr {$height - $mdn_edge + 1.0}] \
             DRAINP metal2 [expr {$pair_east - 0.4}] [expr {$middle + 7.2}] $pair_east [expr {$middle + 7.6}] \
             DRAINN metal2 [expr {$pair_east - 0.4}] [expr {$middle - 7.6}] $pair_east [expr {$middle - 7.2}] \
             TAIL metal2 [expr {$pair_east - 0.4}] [expr {$middle - 0.2}] $pair_east [expr {$middle + 0.2}] \
-            VDD_ESD metal3 -3.0 20.0 -1.0 21.0 \
-            VSS_ESD metal2 20.67 $height 27.65 $north \
-            VDD_SEC metal3 62.0 20.0 64.0 21.0 \
-            VSS_SEC metal2 36.5 $height 37.5 $north \
+            VDD_ESD metal4 $vdd_west $height $vdd_east $north \
+            VSS_ESD metal3 $vss_west $height $vss_east $north \
+            VDD_SEC metal2 $esd_network::vdd_sec_x $height [expr {$esd_network::vdd_sec_x + 1.0}] $north \
+            VSS_SEC metal1 $ring_east [expr {$middle - 0.5}] [expr {$ring_east + $p_wide}] [expr {$middle + 0.5}] \
             VSS metal1 [expr {$pair_x - 0.2}] [expr {$middle - 11.225}] [expr {$pair_x + 0.2}] [expr {$middle - 10.9}]] {
         core_port $name $layer [incr index] $x1 $y1 $x2 $y2
     }
