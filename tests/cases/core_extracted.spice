@@ -15,4 +15,12 @@ X11 VSS_SEC INN sky130_fd_pr__diode_pw2nd_05v5 perim=10 area=5.25
 X12 INN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 perim=10 area=5.25
 X13 DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=1.16 ps=8.29 w=8 l=0.8
 Cw0 PADP VSS 1e-15
+Cw1 MUPP VSS 30e-15
+Cw2 PADP MUPP 20e-15
+Cw3 VSS MDNP 15e-15
+Cw4 MUPN VSS 30e-15
+Cw5 MUPN PADN 20e-15
+Cw6 MDNN VSS 15e-15
+Cw7 VDD_ESD VSS 40e-15
+Cw8 VSS_ESD VDD_ESD 13e-15
 .ends core
