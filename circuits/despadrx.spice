@@ -22,19 +22,13 @@ Xcore padp_core padn_core inp inn mupp mdnp mupn mdnn s1n s1p tail1 vdd_stack vs
 Xwellp padp_core inp mupp mdnp vdd_stack vss_stack vss_sec esd_wells
 Xwelln padn_core inn mupn mdnn vdd_stack vss_stack vss_sec esd_wells
 
-* diode on-resistance, estimated from the drawn geometry
-* Primary diode: spreading through 0.27 um of p-well (3.8 kohm/sq) along its 85 um of finger
-* edge gives 12 ohm at low injection, which high injection at ampere currents lowers by an
-* order of magnitude. The kit's characterised ESD n+/p-well diode has 1.11 ohm in series.
-* Taken at 1.2 ohm for 90 um of perimeter, plus 0.75 ohm for the drawn strips and their
-* contacts (about 22 mA a cut on the cathode), that is 2 ohm a diode and 4 ohm a stack of two.
-* Secondary diodes: about 1 mA, so no high injection. Spreading through 0.5 um of well along
-* 10 um of edge gives 48 ohm in n-well (0.95 kohm/sq) and 190 ohm in p-well (3.8 kohm/sq).
-* Both pads share each port, and only one pad is zapped at a time.
-Rstack_up vdd_stack vdd_esd 4 $ D1 and D2 in series
-Rstack_dn vss_stack vss_esd 4 $ D3 and D4 in series
-Rsec_up vdd_sec vdd_esd 50 $ secondary p+/n-well diode
-Rsec_dn vss_sec vss_esd 190 $ secondary n+/p-well diode
+* zap-path contacts and metal, counted from the core's GDS
+* The core's extraction holds no resistance, so each path's count sits at its rail port.
+* The diodes carry their own spreading resistance.
+Xzap vdd_stack vss_stack vdd_sec vss_sec vdd_esd vss_esd zap_path
+
+* substrate from the ESD half's ring to the receiver's taps
+Rsubstrate vss_sec VSS 1k
 
 * zap-path rail metal, kept at the core's ports because extraction gives no wire resistance
 * 0.15 ohm from the networks to the clamp and 0.15 ohm from the clamp to the VSS pin

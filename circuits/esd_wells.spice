@@ -5,20 +5,33 @@
 * Sizes are the drawn ones, in um2 under area= and um under perim=, which this simulator
 * reads as the kit intends. A test holds them to the core's GDS.
 * Every stack diode sits in a 7.18 x 9.78 um isolated p-well. VSS is D3's p-well, the lower
-* stack's ground, and SUB is the substrate of the ESD half.
+* stack's ground, and SUB is the substrate of the ESD half, which its p+ ring contacts.
+
+* Each junction reaches its contact through the well or substrate under it. The kit gives
+* these diodes no series resistance, so a junction held to its net by metal alone would
+* carry a zap's current past the stack diodes and their counted contacts.
+* Deep n-well to ring: about 1 um of substrate under the well's edge at 4.4 kohm/sq,
+* spread over its perimeter, plus the 2 um gap to the ring, which gives roughly 4.4k x 3 / P.
+* Isolated p-well to its deep n-well: the deep n-well (2.2 kohm/sq) carries the current from
+* under the p-well out to its n-well ring, about a third of a square.
 
 * D1 and D2 share one 17.27 x 11.84 um deep n-well on MUP
 * D2's p-well is MUP too, so it has no well junction of its own.
-XD1_pw PAD MUP sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D1 p-well on the pad
-XD12_dn SUB MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=204.48 perim=58.22 $ shared deep n-well
+XD1_pw PAD d1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D1 p-well on the pad
+Rd1_well d1_well MUP 700 $ a third of a square of deep n-well
+XD12_dn d12_sub MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=204.48 perim=58.22 $ shared deep n-well
+Rd12_sub SUB d12_sub 230 $ 58 um of well edge
 
 * D3 in its own 9.24 x 11.84 um deep n-well on VDD
-XD3_pw VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D3 p-well on VSS
-XD3_dn SUB VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+XD3_pw VSS d3_well sky130_fd_pr__model__parasitic__diode_pw2dn area=70.22 perim=33.92 $ D3 p-well on VSS
+Rd3_well d3_well VDD 700 $ a third of a square of deep n-well
+XD3_dn d3_sub VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+Rd3_sub SUB d3_sub 310 $ 42 um of well edge
 
 * D4 in its own 9.24 x 11.84 um deep n-well tied to its p-well on MDN
 * The tie removes D4's well junction and the NPN whose emitter would be the pad.
-XD4_dn SUB MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+XD4_dn d4_sub MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=109.40 perim=42.16
+Rd4_sub SUB d4_sub 310 $ 42 um of well edge
 
 * R_S poly to substrate, split over both ends
 * Magic gives resistor poly no capacitance, and cap_p2ps is no layout device.

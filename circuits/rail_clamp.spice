@@ -11,6 +11,6 @@ XMinvp gate trig VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 m=20 ad=1.45 as
 XMinvn gate trig VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds the clamp off once powered
 
 * clamp
-XMclamp VDD gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3000 um, L 0.25 leaks about 0.05 uA at ff, 105 C, 1.98 V
+XMclamp VDD gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 m=1200 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6000 um, about 1.6 V at 1.33 A, L 0.25 leaks about 0.1 uA at ff, 105 C, 1.98 V
 
 .ends rail_clamp
