@@ -67,11 +67,9 @@ alter vpadn acmag=1
 alter vpadn acphase=180
 noise v(xdut.s3) vpadp dec 20 1meg 10g 1
 let noise_s3_uv = 1e6 * onoise_total
+* The post script names the dominant device from this summary, because the control
+* language can't walk a plot's vectors.
 print all > clock_noise.txt
-
-* name the dominant device
-* A script reads the summary, because the control language can't walk a plot's vectors.
-set dominant = ( `tclsh $ROOT/scripts/noise_summary.tcl clock_noise.txt` )
 
 * find the buffer's switching point, where its first stage's output equals its input
 * A coarse sweep of PADP finds the input near the switching point and a fine one the point
@@ -148,10 +146,6 @@ foreach name noise_s3_uv slope_s3_v_per_ns jitter_fs input_level switch_input sw
     let failed = failed + 1
   end
 end
-if $#dominant <> 2
-  echo clock: no dominant noise device in clock_noise.txt
-  let failed = failed + 1
-end
 if failed > 0
   echo clock: error: the noise estimate is incomplete
   quit 1
@@ -159,7 +153,6 @@ end
 echo "noise_s3_uv = $&noise_s3_uv"
 echo "slope_s3_v_per_ns = $&slope_s3_v_per_ns"
 echo "jitter_fs = $&jitter_fs"
-echo clock: the noise at xdut.s3 is dominated by $dominant[1] with $dominant[2] uV rms
 .endc
 
 .end

@@ -79,3 +79,16 @@ progress "mean period [format %.4f [expr {([lindex $edges end] - [lindex $edges 
 set distortion [expr {abs($duty - 50.0)}]
 puts [format "duty_pct = %.4f" $duty]
 puts [format "dcd_pct = %.4f" $distortion]
+
+# Name the dominant noise device from the deck's summary
+# ngspice lowercases a command run from its control block, which breaks in a checkout whose
+# path has capitals, so the summary runs here.
+set summary [file join $::env(SIGNOFF_DIR) clock_noise.txt]
+if {[catch {exec -ignorestderr [info nameofexecutable] [file join [file dirname [info script]] noise_summary.tcl] $summary} answer]} {
+    fail "noise summary of $summary: $answer"
+}
+set answer [lindex [split [string trim $answer] "\n"] end]
+if {![regexp {^(\S+) ([0-9]+)$} $answer -> device microvolts]} {
+    fail "noise summary printed '$answer', not a device and its microvolts"
+}
+puts "clock: the noise at xdut.s3 is dominated by $device with $microvolts uV rms"

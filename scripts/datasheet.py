@@ -507,9 +507,9 @@ def noise_block(run):
     for (corner, rest), folder in sorted(folders.items(),
                                          key=lambda item: (run["config"]["corners"].index(item[0][0]), item[0][1])):
         figures = read_figures(folder, names)
-        found = dominated.findall(read_text(os.path.join(folder, "run.log")))
+        found = dominated.findall(read_text(os.path.join(folder, "post.log")))
         if len(found) != 1:
-            raise DatasheetError(f"{folder}/run.log names no single dominant noise device")
+            raise DatasheetError(f"{folder}/post.log names no single dominant noise device")
         if rest.startswith("sample_"):
             jitters.append(figures["jitter_fs"])
             continue

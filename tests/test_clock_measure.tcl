@@ -36,9 +36,24 @@ proc write_clock {path frequency duty {stop 100e-9}} {
     close $channel
 }
 
+# Write the noise summary that the deck leaves beside the waveform
+proc write_noise {folder} {
+    set channel [open [file join $folder clock_noise.txt] w]
+    puts $channel "onoise_total = 3.2145200000e-02"
+    puts $channel "onoise_total_r.xdut.xcore.x30.rsky130_fd_pr__res_generic_po = 9.6331620306e-03"
+    puts $channel "onoise_total.m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8_lvt = 6.9023957656e-03"
+    close $channel
+}
+
 # Run the script as a child and collect its output and exit code
-proc measure {vdd} {
-    global env tclsh script folder
+proc measure {vdd {script ""} {folder ""}} {
+    global env tclsh
+    if {$script eq ""} {
+        set script $::script
+    }
+    if {$folder eq ""} {
+        set folder $::folder
+    }
     set saved [array get env SIGNOFF_*]
     set env(SIGNOFF_DIR) $folder
     if {$vdd eq ""} {
@@ -64,6 +79,8 @@ proc measure {vdd} {
     foreach line [split [read $channel] "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set figures $name $value
+        } elseif {[regexp {^clock: the noise at xdut\.s3 is dominated by (\S+) with (\S+) uV rms$} $line -> device microvolts]} {
+            dict set figures dominant "$device $microvolts"
         }
     }
     close $channel
@@ -115,6 +132,7 @@ proc expect_failure {case vdd {allowed {}}} {
 }
 
 set wave [file join $folder clock_wave.txt]
+write_noise $folder
 
 if {![file isfile $script]} {
     report script_present "no $script"
@@ -175,6 +193,40 @@ foreach {case bad_line} {
     puts -nonewline $channel [join [linsert $lines 5001 $bad_line] "\n"]
     close $channel
     expect_failure $case 1.8
+}
+
+puts "case: noise summary"
+write_clock $wave 250e6 0.45
+lassign [measure 1.8] code figures errors
+if {$code != 0} {
+    report dominant_device "exit code $code: [string trim $errors]"
+} elseif {![dict exists $figures dominant] || [dict get $figures dominant] ne "r.xdut.xcore.x30.rsky130_fd_pr__res_generic_po 9633"} {
+    report dominant_device "no dominant device line, or the wrong one"
+} else {
+    report dominant_device ""
+}
+file delete [file join $folder clock_noise.txt]
+expect_failure missing_noise_summary 1.8 {periods duty_pct dcd_pct}
+write_noise $folder
+
+# Run the scripts from a checkout and a run folder whose paths have capitals
+puts "case: paths with capitals"
+set checkout [file join $folder Despadrx_Checkout scripts]
+set capitals [file join $folder Run_Folder_TT]
+file mkdir $checkout $capitals
+foreach name {clock_measure.tcl waveform.tcl noise_summary.tcl} {
+    file copy [file join $root scripts $name] $checkout
+}
+write_clock [file join $capitals clock_wave.txt] 250e6 0.45
+write_noise $capitals
+lassign [measure 1.8 [file join $checkout clock_measure.tcl] $capitals] code figures errors
+if {$code != 0} {
+    report path_with_capitals "exit code $code: [string trim $errors]"
+} elseif {![dict exists $figures dominant] || ![dict exists $figures duty_pct]
+        || abs([dict get $figures duty_pct] - 45) > 0.045} {
+    report path_with_capitals "missing duty cycle or dominant device: $figures"
+} else {
+    report path_with_capitals ""
 }
 
 puts "case: missing supply"
