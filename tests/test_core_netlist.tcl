@@ -108,7 +108,7 @@ if {[catch {
     if {![regexp -line {^X13 DRAINP INP TAIL VSS } $text] || ![regexp -line {^Cw0 PADP VSS 1e-15$} $text]} {
         error "a line that is no kit diode was not passed through"
     }
-    if {![regexp -line {^Xesdp\.XD1 .* rs_int=(\S+)$} $text -> rs_int] || $rs_int ne "25.5"} {
+    if {![regexp -line {^Xesdp\.XD1 .* rs_int=(\S+)$} $text -> rs_int] || $rs_int ne "28.3"} {
         error "Xesdp.XD1 did not take the schematic's rs_int"
     }
 } message]} {

@@ -100,22 +100,37 @@ In leakage test a tester forces each ATB line and measures the current into the 
 
 ## The drawn core
 
-layout/core.tcl draws the core in Magic from the kit's device generators (`make layout`, about 10 s) and writes build/layout/core.gds, which is never committed. The core is 67 x 76 um. doc/core_layout.png shows it, drawn by `make picture` from that GDS.
+layout/core.tcl draws the core in Magic (`make layout`, about 10 s) and writes build/layout/core.gds, which is never committed. The stack diodes are painted directly, and R_S, the secondary pair, the bleeders and the input pair come from the kit's device generators. The core is 76 x 103 um. doc/core_layout.png shows it, drawn by `make picture` from that GDS.
 
 ![core layout](doc/core_layout.png)
 
 | Part | Drawn as |
 |---|---|
-| D1 to D4 | five 0.5 x 8.5 um n+ fingers each, in 7.18 x 9.78 um isolated p-wells, anode and cathode strips collected on opposite sides |
-| deep n-wells | one 17.27 x 11.84 um well for D1 and D2 on MUP, one 9.24 x 11.84 um well each for D3 (on VDD_ESD) and D4 (on MDN) |
+| D1, D4 (on the pad) | five 0.5 x 8.5 um n+ fingers with one licon column each, 0.315 um from six 1.27 um p+ bars with four columns each |
+| D2, D3 | five 0.59 x 8.5 um n+ fingers with two licon columns each, 0.27 um from the same bars |
+| isolated p-wells | 13.53 x 9.18 um, one for each stack diode |
+| deep n-wells | one 29.97 x 11.24 um well for D1 and D2 on MUP, one 15.59 x 11.24 um well each for D3 (on VDD_ESD) and D4 (on MDN) |
+| zap-path metal | met1 over met2 strips over every finger and bar, widening toward their bus as they collect current; 7.6 um buses for the pad (between the rows), MUP and MDN; VDD collected on met3 over D2 and carried on an 8 um met4 route, VSS on a 13.6 um met3 plate over D3 |
 | R_S | three 1 x 16 um res_generic_po segments in series, 2.4 kohm |
-| secondary pair, bleeders | 1.5 x 3.5 um diodes, 0.42/3 um devices |
-| ESD half | under the kit's substrate-isolation marker, so its substrate is the net VSS_SEC, apart from the receiver's VSS |
+| secondary pair | one 0.5 x 14 um finger each, its ring 0.34 um away and contacted on all four sides |
+| bleeders | 0.42/3 um devices |
+| guard rings | a 0.8 um p+ ring on VSS_SEC 1 um outside the networks, and a 1 um n-well ring on VDD_ESD 3.5 um outside them, between the ESD half and the pair |
+| ESD half | under the kit's substrate-isolation marker up to the p+ ring, so its substrate is the net VSS_SEC, apart from the receiver's VSS |
 | first pair | 32/0.8 um a device, four 8 um fingers in two rows, A B B A over B A A B, one dummy at each row end, drains at the row ends and in the other row's middle |
+
+Every strip and bus of a zap path carries the 1.33 A peak of a 2 kV zap at no more than 25 MA/cm2: a strip that carries a fifth of it is 1.52 um wide at its bus, and a bus that carries all of it 7.6 um. Anode and cathode strips of one diode lie side by side and never over each other, and the strips of D1 and D4 are only as wide as the current left in them, to keep their coupling off the pad. The marker is no mask, so in silicon the ESD half and the receiver share one substrate. The p+ ring is the ESD half's substrate contact, and the top level joins VSS_SEC to the ESD ground through its metal.
+
+| Deep n-well | Gap to the p+ ring |
+|---|---|
+| D1 and D2 (shared) | 2.0 um on its west side, 10.6 um on its outer side, 22.0 um on its east side |
+| D4 | 2.0 um on its west side |
+| D3 | 14.5 um on its east side |
+
+Each network's lower row faces the other network's, with no ring between them. The p+ ring is 55.6 x 97.6 um outside and the n-well ring 61 x 103 um.
 
 The primary stacks (VDD_ESD, VSS_ESD) and the secondary pair with the bleeders (VDD_SEC, VSS_SEC) have their own rails at the core's ports, so that the top level can place each path's on-resistance estimate beside the rail metal. Magic extracts no isolated-well or deep n-well junction and gives resistor poly no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The test drawn_wells measures the wells and the resistor in the GDS and fails when esd_wells differs by more than 2 %.
 
-Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and sets rs_int=0, as the schematic does. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
+Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and the schematic's rs_int, and takes Magic's linear well capacitances out of the extracted capacitors, since esd_wells models those junctions. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
 
 ## The model
 
