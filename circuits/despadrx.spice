@@ -28,7 +28,10 @@ Xwelln padn_core inn mupn mdnn vdd_stack vss_stack vss_sec esd_wells
 Xzap vdd_stack vss_stack vdd_sec vss_sec vdd_esd vss_esd zap_path
 
 * substrate from the ESD half's ring to the receiver's taps
-Rsubstrate vss_sec VSS 1k
+* The pair's tap ring faces the p+ ring across about 7 um along its 22 um side. The n-well
+* ring between them cuts the p-well, so the current passes under it, taken at the p-well's
+* 4.4 kohm/sq over 7/22 of a square.
+Rsubstrate vss_sec VSS 1.4k
 
 * zap-path rail metal, kept at the core's ports because extraction gives no wire resistance
 * 0.15 ohm from the networks to the clamp and 0.15 ohm from the clamp to the VSS pin

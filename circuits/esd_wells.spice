@@ -10,10 +10,10 @@
 * Each junction reaches its contact through the well or substrate under it. The kit gives
 * these diodes no series resistance, so a junction held to its net by metal alone would
 * carry a zap's current past the stack diodes and their counted contacts.
-* Deep n-well to ring: about 1 um of substrate under the well's edge at 4.4 kohm/sq,
-* spread over its perimeter, plus the 2 um gap to the ring, which gives roughly 4.4k x 3 / P.
-* The drawn gap is 2 um on the west sides of the shared well and of D4's, and D3's well lies 14.5 um
-* from the ring.
+* Deep n-well to ring: each side of the well reaches the p+ ring through about 1 um of
+* p-well under its edge and the drawn gap, at 4.4 kohm/sq, so a side of length L at gap g
+* conducts L / (4.4k x (1 + g)). Only the sides nearest the ring are counted, which
+* errs high, the side on which less current bypasses the stack.
 * Isolated p-well to its deep n-well: the deep n-well (2.2 kohm/sq) carries the current from
 * under the p-well out to its n-well ring, about a third of a square.
 
@@ -22,18 +22,18 @@
 XD1_pw PAD d1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=124.21 perim=45.42 $ D1 p-well on the pad
 Rd1_well d1_well MUP 700 $ a third of a square of deep n-well
 XD12_dn d12_sub MUP sky130_fd_pr__model__parasitic__diode_ps2dn area=336.86 perim=82.42 $ shared deep n-well
-Rd12_sub SUB d12_sub 160 $ 82 um of well edge
+Rd12_sub SUB d12_sub 700 $ 11.2 um side at 2.0 um, 30.0 um side at 10.6 um
 
 * D3 in its own 15.59 x 11.24 um deep n-well on VDD
 XD3_pw VSS d3_well sky130_fd_pr__model__parasitic__diode_pw2dn area=124.21 perim=45.42 $ D3 p-well on VSS
 Rd3_well d3_well VDD 700 $ a third of a square of deep n-well
 XD3_dn d3_sub VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=175.23 perim=53.66
-Rd3_sub SUB d3_sub 246 $ 54 um of well edge
+Rd3_sub SUB d3_sub 6.1k $ its nearest side, 11.2 um long, lies 14.5 um from the ring
 
 * D4 in its own 15.59 x 11.24 um deep n-well tied to its p-well on MDN
 * The tie removes D4's well junction and the NPN whose emitter would be the pad.
 XD4_dn d4_sub MDN sky130_fd_pr__model__parasitic__diode_ps2dn area=175.23 perim=53.66
-Rd4_sub SUB d4_sub 246 $ 54 um of well edge
+Rd4_sub SUB d4_sub 1.2k $ 11.2 um side at 2.0 um
 
 * R_S poly to substrate, split over both ends
 * Magic gives resistor poly no capacitance, and cap_p2ps is no layout device.

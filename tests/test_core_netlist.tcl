@@ -42,6 +42,18 @@ foreach file [glob circuits/*.spice] {
 }
 file copy -force tests/cases/esd_wells_round.spice [file join $circuits esd_wells.spice]
 
+# Give D1 a spreading resistance of its own, 0.6 ohm at 21.25 um2
+set network [file join $circuits esd_network.spice]
+set handle [open $network]
+set text [read $handle]
+close $handle
+if {[regsub -line {^(XD1 .*\mrs_int=)\S+} $text {\112.75} text] != 1} {
+    error "no XD1 with rs_int in esd_network.spice"
+}
+set handle [open $network w]
+puts -nonewline $handle $text
+close $handle
+
 # Find the netlist that the whole-circuit configuration simulates
 puts "case: simulated_core_rs_int"
 if {[catch {
@@ -108,7 +120,7 @@ if {[catch {
     if {![regexp -line {^X13 DRAINP INP TAIL VSS } $text] || ![regexp -line {^Cw0 PADP VSS 1e-15$} $text]} {
         error "a line that is no kit diode was not passed through"
     }
-    if {![regexp -line {^Xesdp\.XD1 .* rs_int=(\S+)$} $text -> rs_int] || $rs_int ne "28.3"} {
+    if {![regexp -line {^Xesdp\.XD1 .* rs_int=(\S+)$} $text -> rs_int] || $rs_int ne "12.75"} {
         error "Xesdp.XD1 did not take the schematic's rs_int"
     }
 } message]} {
