@@ -58,11 +58,27 @@ foreach zap pos_p neg_p pos_n neg_n
   let inn_$zap = 1e30
   let gate_$zap = 1e30
   let pad_$zap = 1e30
+  let vpair_{$zap}_v = 1e30
+  let vreverse_{$zap}_v = 1e30
 end
 
 * apply the kit diode workarounds
 set duts = ( xpos_p xneg_p xpos_n xneg_n )
 source $ROOT/benches/kit_diodes.ctl
+
+* save what the zap figures read
+foreach zap pos_p neg_p pos_n neg_n
+  save lhbm_{$zap}#branch
+  set dut = x{$zap}
+  save {$dut}.inp {$dut}.inn {$dut}.s1n {$dut}.s1p {$dut}.tail1 {$dut}.vdd_stack {$dut}.vss_stack
+  save {$dut}.vdd_sec {$dut}.vss_sec
+  foreach side p n
+    save {$dut}.pad{$side}_core {$dut}.mup{$side} {$dut}.mdn{$side}
+    save @r.{$dut}.xwell{$side}.rd1_well[i] @r.{$dut}.xwell{$side}.rd12_sub[i]
+    save @r.{$dut}.xwell{$side}.rd3_well[i] @r.{$dut}.xwell{$side}.rd3_sub[i]
+    save @r.{$dut}.xwell{$side}.rd4_sub[i]
+  end
+end
 
 tran 0.2n 1u uic
 
@@ -84,6 +100,15 @@ meas tran inn_neg_n min v(xneg_n.inn)
 meas tran gate_neg_n max v(xneg_n.xclamp.gate)
 meas tran pad_neg_n min v(padn_neg_n)
 
+* take the pair, reverse-diode, current and well figures of each zap against VSS, the ground
+set bench = hbm
+set zap_figures = ( )
+let vss_part = 0
+foreach zap pos_p neg_p pos_n neg_n
+  set dut = x{$zap}
+  source $ROOT/benches/zap_figures.ctl
+end
+
 * check every measure and that the run reached its end
 let failed = 0
 let tend = time[length(time) - 1]
@@ -98,6 +123,22 @@ foreach zap pos_p neg_p pos_n neg_n
       echo "hbm: measure {$part}_$zap failed"
       let failed = failed + 1
     end
+  end
+end
+foreach zap pos_p neg_p pos_n neg_n
+  foreach part vpair vreverse
+    let value = {$part}_{$zap}_v
+    if value > 1e29
+      echo "hbm: measure {$part}_{$zap}_v failed"
+      let failed = failed + 1
+    end
+  end
+end
+foreach name $zap_figures
+  let value = $name
+  if abs(value) > 1e29
+    echo "hbm: measure $name failed"
+    let failed = failed + 1
   end
 end
 
@@ -115,6 +156,26 @@ if failed = 0
     echo "clamp_gate_{$zap}_v = $&vclamp"
     echo "pad_{$zap}_v = $&vpad"
   end
+
+  * then every zap figure and the worst pair and reverse-diode figures of the four zaps
+  let vpair_max_v = -1e30
+  let vreverse_max_v = -1e30
+  foreach name $zap_figures
+    let value = $name
+    echo "$name = $&value"
+  end
+  foreach zap pos_p neg_p pos_n neg_n
+    let value = vpair_{$zap}_v
+    if value > vpair_max_v
+      let vpair_max_v = value
+    end
+    let value = vreverse_{$zap}_v
+    if value > vreverse_max_v
+      let vreverse_max_v = value
+    end
+  end
+  echo "vpair_max_v = $&vpair_max_v"
+  echo "vreverse_max_v = $&vreverse_max_v"
 end
 
 * write the first 400 ns of both zaps on PADP for the datasheet
