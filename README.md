@@ -169,7 +169,7 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | model/ | the real-number model |
 | rtl/ | the decoder's RTL |
 | flow/ | the decoder's constraints and the timing script of the routed design |
-| benches/ | ngspice testbenches (clock, cpad, hbm, leak, offset, idle, clamp, stage1, core_cap), the diode workarounds that each sources, and the model bench with its Icarus testbench |
+| benches/ | ngspice testbenches (clock, cpad, hbm, hbm_pins, leak, offset, idle, clamp, stage1, core_cap), the diode workarounds that each sources, the zap figures that both HBM benches take, and the model bench with its Icarus testbench |
 | scripts/ | the clock bench's duty-cycle measurement, the waveform measurements, the core netlist's naming, the well measurement, the layout picture and the flow script with its report readers |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing-corner configuration, which CI does not run |
