@@ -43,6 +43,13 @@ proc write_deck {path settings extra stop} {
         set text $edited
     }
 
+    # Put the case's own netlists in place of circuit files
+    set swaps [dict create]
+    if {[dict exists $settings swap]} {
+        set swaps [dict get $settings swap]
+        set text [string map $swaps $text]
+    }
+
     # Cut the transient short when asked
     if {$stop ne ""} {
         if {[regsub -line -nocase {^(\s*tran\s+\S+\s+)\S+} $text "\\1$stop" text] != 1} {
@@ -56,13 +63,22 @@ proc write_deck {path settings extra stop} {
     set at [lindex $place 0]
     set text "[string range $text 0 [expr {$at - 1}]][join $extra "\n"]\n[string range $text $at end]"
 
+    # Take the kit's corner section, or the case's own model lines
+    if {[dict exists $settings models]} {
+        set models [dict get $settings models]
+    } else {
+        set models [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $settings corner]"]
+    }
+
     # The bench includes the top level itself, so skip every circuit file it already names.
-    set lines [list "* [file rootname [file tail $bench]] bench under test" \
-        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $settings corner]" \
+    set lines [concat [list "* [file rootname [file tail $bench]] bench under test"] $models [list \
         ".temp [dict get $settings temp]" \
         ".param vdd=[dict get $settings vdd]" \
-        ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+        ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]]
     foreach file [lsort [glob -directory [file join $root circuits] *.spice]] {
+        if {[dict exists $swaps $file]} {
+            set file [dict get $swaps $file]
+        }
         if {[string first $file $text] < 0} {
             lappend lines ".include $file"
         }
