@@ -12,7 +12,7 @@ RUN ?= build/signoff/despadrx
 CORE_RUN ?= build/signoff/despadrx_core
 RECORD_COMMIT = { git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD -- || printf -- -dirty; echo; }
 
-.PHONY: all sim layout picture extracted test signoff check crossings flow datasheet lock clean
+.PHONY: all sim layout picture extracted zap test signoff check crossings flow datasheet lock clean
 
 all: check
 
@@ -32,6 +32,13 @@ build/layout/core.gds: layout/core.tcl
 # picture of the drawn core, committed as doc/core_layout.png
 picture: build/layout/core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+# zap paths of the drawn core, counted into build/zap/report.txt and circuits/zap_path.spice
+zap: build/layout/core.gds
+	mkdir -p build/zap
+	$(PYTHON_EXE) scripts/zap_path.py build/layout/core.gds --netlist circuits/zap_path.spice \
+	  > build/zap/report.txt || { rm -f build/zap/report.txt; exit 1; }
+	@echo "zap: wrote build/zap/report.txt and circuits/zap_path.spice"
 
 # core netlist for simulation: Magic's extraction with the kit diodes named
 extracted: build/core/core.spice

@@ -117,6 +117,23 @@ The primary stacks (VDD_ESD, VSS_ESD) and the secondary pair with the bleeders (
 
 Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and sets rs_int=0, as the schematic does. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
 
+### Zap paths
+
+`make zap` counts every zap path of the drawn core from its GDS (scripts/zap_path.py). For each pad it follows the upper stack (pad port, D1, MUP, D2, VDD_ESD port), the lower stack (VSS_ESD port, D3, MDN, D4, pad port) and both secondary diodes (IN to VDD_SEC, VSS_SEC to IN). The diodes are found by their diffusion and wells and named by the nets of their terminals, so the count follows the drawing wherever its parts are placed. Each net between two ends is meshed and solved as a resistor network, with every diode terminal taken as one node under its licons and every port as its pin shape. The diodes' spreading resistance (rs_int over area in esd_network) is added to the totals.
+
+The report goes to build/zap/report.txt, one "name = number" line a figure.
+
+| Figure | Meaning |
+|---|---|
+| `_cuts`, `_equivalent` | cuts of each kind that carry current, and the number of them in parallel that gives the same resistance |
+| `_squares` | equivalent squares of each metal, its share of the dissipated power over its sheet resistance |
+| `_ohm_typical_27c`, `_high_27c`, `_high_105c` | resistance with the kit's typical and high resistor figures, the last at the ss_hot temperature |
+| `_counted_ohm_*`, `_total_ohm_*` | whole path without and with the spreading resistance |
+| `_max_ma` | largest current in one cut at 1.33 A, beside the kit's 2 kV cell at 0.8 mA a licon |
+| `_peak_ma_cm2` | at 1.33 A, the mean density across the most loaded section of each metal, marked over 25 MA/cm2 |
+
+`make zap` also writes circuits/zap_path.spice, each path as a chain of the kit's resistor models (zap_upper, zap_lower, zap_secondary_up, zap_secondary_down), which follow the corner and the temperature. Where the pads differ, the larger path is written. The test zap_path fails when the committed file differs from what the script writes from build/layout/core.gds, so run `make zap` after every layout change. Note that the squares are counted on drawn widths, while the kit's metal models narrow met1 and met2 by 0.039 um (0.064 um at the high corner).
+
 ## The model
 
 model/despadrx.sv is a real-number SystemVerilog model of the receiver that Icarus runs. Its inputs are the two pad voltages as reals and TM1, TM0, and its outputs are CLKOUT, the receiver enable and the three switch states. It instantiates the decoder's RTL, so CLKOUT is held low in leakage test and power-down, and in offset test it reaches ATBP through the output switch.
@@ -151,6 +168,7 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | `make sim` | the whole circuit at tt with the 250 MHz clock, printing every figure of the clock bench (`CORNER=ss_cold` picks another corner) |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make extracted` | extracts the core into build/core/core.spice |
+| `make zap` | counts the core's zap paths into build/zap/report.txt and writes circuits/zap_path.spice again |
 | `make check` | the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the crossing corners, outside CI (doc/crossings.md) |
 | `make picture` | doc/core_layout.png from the drawn core |
@@ -170,7 +188,7 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | rtl/ | the decoder's RTL |
 | flow/ | the decoder's constraints and the timing script of the routed design |
 | benches/ | ngspice testbenches (clock, cpad, hbm, leak, offset, idle, clamp, stage1, core_cap), the diode workarounds that each sources, and the model bench with its Icarus testbench |
-| scripts/ | the clock bench's duty-cycle measurement, the waveform measurements, the core netlist's naming, the well measurement, the layout picture and the flow script with its report readers |
+| scripts/ | the clock bench's duty-cycle measurement, the waveform measurements, the core netlist's naming, the well measurement, the zap-path count, the layout picture and the flow script with its report readers |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing-corner configuration, which CI does not run |
 | tests/ | tests of the measurements, the well units, the drawn wells and the core netlist, with test cases and planted faults |
