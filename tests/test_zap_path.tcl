@@ -283,6 +283,15 @@ if {[catch {
     }
     set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
 
+    # Find the pad whose path each subcircuit holds
+    set chosen [dict create]
+    set handle [open $core_netlist]
+    set written [read $handle]
+    close $handle
+    foreach {line words pad} [regexp -all -inline -line {^\* (.+) path of pad ([PN]),} $written] {
+        dict set chosen [string map {" " _} $words] [string tolower $pad]
+    }
+
     # Set the models as signoff does: tt, and ss with high resistors at 105 C
     set high {}
     foreach line {".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
@@ -314,9 +323,12 @@ if {[catch {
             if {![regexp -line "^${kind}_ohm = (\\S+)\$" $output -> simulated]} {
                 error "ngspice printed no ${kind}_ohm at $corner"
             }
-            set counted [expr {max([figure $core padp_${kind}_counted_ohm_$corner],
-                                   [figure $core padn_${kind}_counted_ohm_$corner])}]
-            puts [format "  %s %s: simulated %.4g ohm, counted %.4g ohm" $kind $corner $simulated $counted]
+            if {![dict exists $chosen $kind]} {
+                error "the netlist names no pad for the $kind path"
+            }
+            set counted [figure $core pad[dict get $chosen $kind]_${kind}_counted_ohm_$corner]
+            puts [format "  %s, pad %s, %s: simulated %.4g ohm, counted %.4g ohm" $kind \
+                [string toupper [dict get $chosen $kind]] $corner $simulated $counted]
             if {abs($simulated - $counted) > 0.02 * $counted} {
                 error "$kind at $corner: ngspice gives $simulated ohm against the count's $counted"
             }
