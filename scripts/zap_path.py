@@ -957,7 +957,6 @@ class Path:
         for entry in steps:
             if entry.startswith("port:"):
                 label = entry[5:]
-                conn.port_net(label)
                 ends.append((Port(label), f"port {label}", conn.port_net(label)))
             elif "." in entry:
                 role, side = entry.split(".")
