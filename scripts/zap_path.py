@@ -85,8 +85,8 @@ KIT_RS_INT = {"sky130_fd_pr__diode_pw2nd_05v5": 981e-12, "sky130_fd_pr__diode_pd
 # Paths and the diodes on them, anode net then cathode net
 DIODE_ROLES = {
     "d1": ("stack", "PAD{x}", "MUP{x}", "XD1"),
-    "d2": ("stack", "MUP{x}", "VDD_ESD", "XD2"),
-    "d3": ("stack", "VSS_ESD", "MDN{x}", "XD3"),
+    "d2": ("stack", "MUP{x}", "VDD_ESD{x}", "XD2"),
+    "d3": ("stack", "VSS_ESD{x}", "MDN{x}", "XD3"),
     "d4": ("stack", "MDN{x}", "PAD{x}", "XD4"),
     "sec_up": ("nwell", "IN{x}", "VDD_SEC", "XDsec_up"),
     "sec_down": ("substrate", "VSS_SEC", "IN{x}", "XDsec_dn"),
@@ -95,20 +95,26 @@ DIODE_ROLES = {
 # Each path as a list of steps: a port, a diode terminal ("d1.anode") or a diode
 PATHS = {
     "upper": ["port:PAD{x}", "d1.anode", "d1", "d1.cathode", "d2.anode", "d2", "d2.cathode",
-              "port:VDD_ESD"],
-    "lower": ["port:VSS_ESD", "d3.anode", "d3", "d3.cathode", "d4.anode", "d4", "d4.cathode",
+              "port:VDD_ESD{x}"],
+    "lower": ["port:VSS_ESD{x}", "d3.anode", "d3", "d3.cathode", "d4.anode", "d4", "d4.cathode",
               "port:PAD{x}"],
     "secondary_up": ["port:IN{x}", "sec_up.anode", "sec_up", "sec_up.cathode", "port:VDD_SEC"],
     "secondary_down": ["port:VSS_SEC", "sec_down.anode", "sec_down", "sec_down.cathode",
                        "port:IN{x}"],
 }
 PATH_ORDER = ["upper", "lower", "secondary_up", "secondary_down"]
-SUBCIRCUITS = {
-    "upper": ("zap_upper", "CORE RAIL"),
-    "lower": ("zap_lower", "RAIL CORE"),
-    "secondary_up": ("zap_secondary_up", "CORE RAIL"),
-    "secondary_down": ("zap_secondary_down", "RAIL CORE"),
+
+# The pins of the one block, and each path's chain from pin to pin
+# The stacks have a chain for each pad, because each network has its own rail ports. Both
+# secondary diodes of a kind share one port, so the larger of their paths stands for both.
+PINS = "UPPER_P LOWER_P UPPER_N LOWER_N SEC_UP SEC_DOWN VDD VSS"
+CHAINS = {
+    "upper": ("UPPER_{x}", "VDD"),
+    "lower": ("VSS", "LOWER_{x}"),
+    "secondary_up": ("SEC_UP", "VDD"),
+    "secondary_down": ("VSS", "SEC_DOWN"),
 }
+SHARED = {"secondary_up", "secondary_down"}
 
 
 class ZapError(Exception):
@@ -1099,42 +1105,43 @@ def netlist(paths, gds):
              "* correction dw (under 0.1 um below met5) changes no element by more than 0.1 %.",
              "* ngspice 45 takes a fractional m on a resistor model, so no count is rounded.",
              "* The diodes carry their own spreading resistance, which is not in this file."]
+    lines += ["", f".subckt zap_path {PINS}"]
     for kind in PATH_ORDER:
         chosen = [path for path in paths if path.kind == kind]
-        if not chosen:
-            continue
-        path = chosen[0]
-        for other in chosen[1:]:
-            if other.ohm["high_105c"] > path.ohm["high_105c"] * (1 + 1e-6):
-                path = other
-        name, pins = SUBCIRCUITS[kind]
-        first, last = pins.split()
-        others = ", ".join(f"pad {other.pad} {figure(other.ohm['high_105c'])} ohm"
-                           for other in chosen if other is not path)
-        lines += ["", f"* {kind.replace('_', ' ')} path of pad {path.pad}, "
-                  f"{figure(path.ohm['typical_27c'])} ohm typical and {figure(path.ohm['high_105c'])} ohm "
-                  f"high at 105 C" + (f" (the larger; {others})" if others else ""),
-                  f".subckt {name} {pins}"]
-        elements = []
-        for segment in path.segments:
-            short = re.sub(r"^(pad|mup|mdn|in)[pn]$", r"\1", segment.name)
-            for kind_name in CUT_ORDER:
-                if kind_name in segment.equivalent:
-                    elements.append((f"R{short}_{kind_name}", CUTS[kind_name]["model"],
-                                     f"m={figure(segment.equivalent[kind_name])}",
-                                     f"{segment.cuts.get(kind_name, 0)} {CUT_WORDS[kind_name]}, "
-                                     f"{figure(segment.equivalent[kind_name])} equivalent"))
-            for metal in METAL_ORDER:
-                if metal in segment.squares:
-                    elements.append((f"R{short}_{metal}", METALS[metal]["model"],
-                                     f"w=100 l={figure(100 * segment.squares[metal])}",
-                                     f"{figure(segment.squares[metal])} squares"))
-        node = first
-        for index, (element, model, size, comment) in enumerate(elements):
-            following = last if index == len(elements) - 1 else f"n{index + 1}"
-            lines.append(f"{element} {node} {following} {model} {size} $ {comment}")
-            node = following
-        lines.append(f".ends {name}")
+        if kind in SHARED and chosen:
+            larger = chosen[0]
+            for other in chosen[1:]:
+                if other.ohm["high_105c"] > larger.ohm["high_105c"] * (1 + 1e-6):
+                    larger = other
+            chosen = [larger]
+        for path in chosen:
+            first, last = (pin.format(x=path.pad) for pin in CHAINS[kind])
+            tag = kind if kind in SHARED else f"{kind}_{path.pad.lower()}"
+            others = ", ".join(f"pad {other.pad} {figure(other.ohm['high_105c'])} ohm"
+                               for other in paths if other.kind == kind and other is not path)
+            lines += ["", f"* {kind.replace('_', ' ')} path of pad {path.pad}, "
+                      f"{figure(path.ohm['typical_27c'])} ohm typical and {figure(path.ohm['high_105c'])} ohm "
+                      f"high at 105 C" + (f" (the larger; {others})" if kind in SHARED and others else "")]
+            elements = []
+            for segment in path.segments:
+                short = re.sub(r"^(pad|mup|mdn|in)[pn]$", r"\1", segment.name)
+                for kind_name in CUT_ORDER:
+                    if kind_name in segment.equivalent:
+                        elements.append((f"R{tag}_{short}_{kind_name}", CUTS[kind_name]["model"],
+                                         f"m={figure(segment.equivalent[kind_name])}",
+                                         f"{segment.cuts.get(kind_name, 0)} {CUT_WORDS[kind_name]}, "
+                                         f"{figure(segment.equivalent[kind_name])} equivalent"))
+                for metal in METAL_ORDER:
+                    if metal in segment.squares:
+                        elements.append((f"R{tag}_{short}_{metal}", METALS[metal]["model"],
+                                         f"w=100 l={figure(100 * segment.squares[metal])}",
+                                         f"{figure(segment.squares[metal])} squares"))
+            node = first
+            for index, (element, model, size, comment) in enumerate(elements):
+                following = last if index == len(elements) - 1 else f"{tag}_{index + 1}"
+                lines.append(f"{element} {node} {following} {model} {size} $ {comment}")
+                node = following
+    lines += ["", ".ends zap_path"]
     return lines
 
 

@@ -87,14 +87,14 @@ if {[catch {
     foreach {name count} {
         padp_upper_padp_licon_p 6 padp_upper_padp_mcon 6
         padp_upper_mupp_licon_n 3 padp_upper_mupp_licon_p 4 padp_upper_mupp_mcon 7 padp_upper_mupp_via1 8
-        padp_upper_vdd_esd_licon_n 2 padp_upper_vdd_esd_mcon 2
+        padp_upper_vdd_esdp_licon_n 2 padp_upper_vdd_esdp_mcon 2
         padp_upper_licon_p 10 padp_upper_licon_n 5 padp_upper_mcon 15 padp_upper_via1 8
     } {
         expect $figures ${name}_cuts $count 0
     }
     foreach {name equivalent} {
         padp_upper_padp_licon_p 6 padp_upper_mupp_licon_n 3 padp_upper_mupp_licon_p 4
-        padp_upper_mupp_mcon 1.7143 padp_upper_mupp_via1 1.5 padp_upper_vdd_esd_licon_n 2
+        padp_upper_mupp_mcon 1.7143 padp_upper_mupp_via1 1.5 padp_upper_vdd_esdp_licon_n 2
         padp_upper_licon_p 2.4 padp_upper_licon_n 1.2 padp_upper_mcon 0.8 padp_upper_via1 1.5
     } {
         expect_share $figures ${name}_equivalent $equivalent 0.002
@@ -103,7 +103,7 @@ if {[catch {
     # Hold the squares to the strip lengths, which leave out the crowding at the cuts
     foreach {name squares} {
         padp_upper_padp_met1 9.83 padp_upper_mupp_met1 7.34 padp_upper_mupp_met2 7.75
-        padp_upper_vdd_esd_met1 4.58 padp_upper_met1 21.75 padp_upper_met2 7.75
+        padp_upper_vdd_esdp_met1 4.58 padp_upper_met1 21.75 padp_upper_met2 7.75
     } {
         expect_share $figures ${name}_squares $squares 0.06
     }
@@ -152,7 +152,7 @@ if {[catch {
 
 # Refuse layouts that can't be counted
 foreach {case variant pattern} {
-    missing_label no_label {no port label VDD_ESD}
+    missing_label no_label {no port label VDD_ESDP}
     diode_twice twice {D1 of pad P .* found 2 times}
     open_path open {does not connect to port MUPP}
 } {
@@ -225,8 +225,11 @@ if {[catch {
         }
     }
     puts "  [llength $written] elements agree with the report"
-    if {![regexp {\.subckt zap_upper CORE RAIL\n} $text]} {
-        error "no zap_upper subcircuit"
+    if {![regexp {\.subckt zap_path UPPER_P LOWER_P UPPER_N LOWER_N SEC_UP SEC_DOWN VDD VSS\n} $text]} {
+        error "no zap_path subcircuit with its pins in order"
+    }
+    if {![regexp -line {^Rupper_p_\S+ UPPER_P } $text] || ![regexp -line {^Rupper_p_\S+ \S+ VDD } $text]} {
+        error "the upper path of pad P does not run from UPPER_P to VDD"
     }
 } message]} {
     report netlist_counts $message
@@ -259,14 +262,14 @@ if {[catch {
     report committed_netlist ""
 }
 
-# Write a deck that measures every subcircuit of a generated netlist
+# Write a deck that measures every path of a generated netlist, 1 A into each pin
 proc zap_deck {path header netlist} {
-    set lines [list "* zap-path subcircuits" {*}$header ".include $netlist"]
+    set lines [list "* zap-path block" {*}$header ".include $netlist" \
+        "Xzap upper_p lower_p upper_n lower_n secondary_up secondary_down 0 0 zap_path"]
     set control {}
-    foreach {kind subcircuit} {upper zap_upper lower zap_lower secondary_up zap_secondary_up
-            secondary_down zap_secondary_down} {
-        lappend lines "I$kind 0 $kind 1" "X$kind $kind 0 $subcircuit"
-        lappend control "let ${kind}_ohm = v($kind)" "echo \"${kind}_ohm = \$&${kind}_ohm\""
+    foreach path_name {upper_p lower_p upper_n lower_n secondary_up secondary_down} {
+        lappend lines "I$path_name 0 $path_name 1"
+        lappend control "let ${path_name}_ohm = v($path_name)" "echo \"${path_name}_ohm = \$&${path_name}_ohm\""
     }
     set handle [open $path w]
     puts $handle [join [list {*}$lines ".control" "set num_threads=1" "op" {*}$control ".endc" ".end"] "\n"]
@@ -288,7 +291,7 @@ if {[catch {
     set handle [open $core_netlist]
     set written [read $handle]
     close $handle
-    foreach {line words pad} [regexp -all -inline -line {^\* (.+) path of pad ([PN]),} $written] {
+    foreach {line words pad} [regexp -all -inline -line {^\* (secondary .+) path of pad ([PN]),} $written] {
         dict set chosen [string map {" " _} $words] [string tolower $pad]
     }
 
@@ -319,16 +322,20 @@ if {[catch {
         if {[catch {exec ngspice -b $deck 2>@1} output]} {
             error "ngspice failed at $corner: [lindex [split $output \n] end]"
         }
-        foreach kind {upper lower secondary_up secondary_down} {
-            if {![regexp -line "^${kind}_ohm = (\\S+)\$" $output -> simulated]} {
-                error "ngspice printed no ${kind}_ohm at $corner"
+        foreach {path_name kind pad} {upper_p upper p lower_p lower p upper_n upper n lower_n lower n
+                secondary_up secondary_up - secondary_down secondary_down -} {
+            if {![regexp -line "^${path_name}_ohm = (\\S+)\$" $output -> simulated]} {
+                error "ngspice printed no ${path_name}_ohm at $corner"
             }
-            if {![dict exists $chosen $kind]} {
-                error "the netlist names no pad for the $kind path"
+            if {$pad eq "-"} {
+                if {![dict exists $chosen $kind]} {
+                    error "the netlist names no pad for the $kind path"
+                }
+                set pad [dict get $chosen $kind]
             }
-            set counted [figure $core pad[dict get $chosen $kind]_${kind}_counted_ohm_$corner]
+            set counted [figure $core pad${pad}_${kind}_counted_ohm_$corner]
             puts [format "  %s, pad %s, %s: simulated %.4g ohm, counted %.4g ohm" $kind \
-                [string toupper [dict get $chosen $kind]] $corner $simulated $counted]
+                [string toupper $pad] $corner $simulated $counted]
             if {abs($simulated - $counted) > 0.02 * $counted} {
                 error "$kind at $corner: ngspice gives $simulated ohm against the count's $counted"
             }

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 # The reversed case puts the bridge's narrow half and its 2 vias last. The others
-# leave out the VDD_ESD label, add a second D1 or leave out the bridge.
+# leave out the VDD_ESDP label, add a second D1 or leave out the bridge.
 variant = sys.argv[2] if len(sys.argv) > 2 else "basic"
 if variant not in ("basic", "reversed", "no_label", "twice", "open"):
     sys.exit(f"zap_layout: unknown variant {variant}")
@@ -91,10 +91,10 @@ if variant != "open":
 port("MUPP", 44.0, 45.0)
 diode(47.5, 49.5, 4, 2)
 
-# VDD_ESD strip from D2's cathode
+# VDD_ESDP strip from D2's cathode
 box("met1", 49.5, 0.0, 60.0, 2.0)
 if variant != "no_label":
-    port("VDD_ESD", 59.0, 60.0)
+    port("VDD_ESDP", 59.0, 60.0)
 
 # A second D1 under stubs of the same two strips
 if variant == "twice":
