@@ -18,7 +18,7 @@ Vpadn padn 0 dc {vcm} ac 1 180
 
 * core with what its extraction can't see, every rail on the supply
 .subckt core_with_wells PADP PADN DRAINP DRAINN TAIL MUPP MDNP VDD VSS
-Xcore PADP PADN inp inn MUPP MDNP mupn mdnn DRAINP DRAINN TAIL VDD VSS VDD VSS VSS core
+Xcore PADP PADN inp inn MUPP MDNP mupn mdnn DRAINP DRAINN TAIL VDD VSS VDD VSS VDD VSS VSS core
 Xwellp PADP inp MUPP MDNP VDD VSS VSS esd_wells
 Xwelln PADN inn mupn mdnn VDD VSS VSS esd_wells
 .ends core_with_wells

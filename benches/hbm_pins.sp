@@ -78,10 +78,11 @@ source $ROOT/benches/kit_diodes.ctl
 foreach zap pos_vdd neg_vdd pos_pad neg_pad
   save lhbm_{$zap}#branch
   set dut = x{$zap}
-  save {$dut}.inp {$dut}.inn {$dut}.s1n {$dut}.s1p {$dut}.tail1 {$dut}.vdd_stack {$dut}.vss_stack
+  save {$dut}.inp {$dut}.inn {$dut}.s1n {$dut}.s1p {$dut}.tail1
   save {$dut}.vdd_sec {$dut}.vss_sec
   foreach side p n
     save {$dut}.pad{$side}_core {$dut}.mup{$side} {$dut}.mdn{$side}
+    save {$dut}.vdd_stack_{$side} {$dut}.vss_stack_{$side}
     save @r.{$dut}.xwell{$side}.rd1_well[i] @r.{$dut}.xwell{$side}.rd12_sub[i]
     save @r.{$dut}.xwell{$side}.rd3_well[i] @r.{$dut}.xwell{$side}.rd3_sub[i]
     save @r.{$dut}.xwell{$side}.rd4_sub[i]

@@ -137,7 +137,7 @@ write_deck input "pad networks and first stage, loaded by the second stage" [con
     ".subckt input_network PADP PADN S1P S1N NBIAS VDD VSS"
     "Cpadp PADP VSS 7.3f"
     "Cpadn PADN VSS 7.3f"
-    "Xcore PADP PADN inp inn mupp mdnp mupn mdnn S1N S1P tail VDD VSS VDD VSS VSS core"
+    "Xcore PADP PADN inp inn mupp mdnp mupn mdnn S1N S1P tail VDD VSS VDD VSS VDD VSS VSS core"
     "Xwellp PADP inp mupp mdnp VDD VSS VSS esd_wells"
     "Xwelln PADN inn mupn mdnn VDD VSS VSS esd_wells"
     "Cinp inp VSS 3.0f"

@@ -83,8 +83,8 @@ foreach side p n
   let wave_d3 = 1e30
   let wave_d4 = 1e30
   let wave_d1 = v({$dut}.mup{$side}) - v({$dut}.pad{$side}_core)
-  let wave_d2 = v({$dut}.vdd_stack) - v({$dut}.mup{$side})
-  let wave_d3 = v({$dut}.mdn{$side}) - v({$dut}.vss_stack)
+  let wave_d2 = v({$dut}.vdd_stack_{$side}) - v({$dut}.mup{$side})
+  let wave_d3 = v({$dut}.mdn{$side}) - v({$dut}.vss_stack_{$side})
   let wave_d4 = v({$dut}.pad{$side}_core) - v({$dut}.mdn{$side})
   foreach diode d1 d2 d3 d4
     let other = vecmax(wave_{$diode})

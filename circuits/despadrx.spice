@@ -15,17 +15,18 @@ Rpadn PADN padn_core sky130_fd_pr__res_generic_m3 w=4 l=20
 Cpadn padn_core VSS 7.3f $ 80 um2 and 48 um of met3 edge
 
 * drawn core: both pad networks and the first input pair
-Xcore padp_core padn_core inp inn mupp mdnp mupn mdnn s1n s1p tail1 vdd_stack vss_stack vdd_sec vss_sec VSS core
+Xcore padp_core padn_core inp inn mupp mdnp mupn mdnn s1n s1p tail1 vdd_stack_p vss_stack_p vdd_stack_n vss_stack_n vdd_sec vss_sec VSS core
 
 * what the core's extraction can't see
 * Magic extracts no isolated-well junction and gives resistor poly no capacitance.
-Xwellp padp_core inp mupp mdnp vdd_stack vss_stack vss_sec esd_wells
-Xwelln padn_core inn mupn mdnn vdd_stack vss_stack vss_sec esd_wells
+Xwellp padp_core inp mupp mdnp vdd_stack_p vss_stack_p vss_sec esd_wells
+Xwelln padn_core inn mupn mdnn vdd_stack_n vss_stack_n vss_sec esd_wells
 
 * zap-path contacts and metal, counted from the core's GDS
 * The core's extraction holds no resistance, so each path's count sits at its rail port.
-* The diodes carry their own spreading resistance.
-Xzap vdd_stack vss_stack vdd_sec vss_sec vdd_esd vss_esd zap_path
+* Each network's stacks have their own ports, so a zapped stack's count never lifts the
+* other network's rail. The diodes carry their own spreading resistance.
+Xzap vdd_stack_p vss_stack_p vdd_stack_n vss_stack_n vdd_sec vss_sec vdd_esd vss_esd zap_path
 
 * substrate from the ESD half's ring to the receiver's taps
 * The pair's tap ring faces the p+ ring across about 7 um along its 22 um side. The n-well

@@ -685,7 +685,7 @@ proc draw_core {} {
 
     # Set the guard rings around the ESD half
     # The p+ ring on VSS_SEC lies 1 um outside the networks. The n-well ring
-    # on VDD_ESD lies 3.5 um outside them, so that it keeps the 4.5 um
+    # on VDD_SEC lies 3.5 um outside them, so that it keeps the 4.5 um
     # deep n-well to n-well spacing from the D1 and D4 wells, 1 um inside
     # the west edge.
     set p_offset 1.0
@@ -707,7 +707,7 @@ proc draw_core {} {
     core_ring 0 0 $width $top $p_offset $p_wide \
         {psd 0 locali 0.06 metal1 0} {psc 0.255 mcon 0.265}
 
-    # Draw the n-well ring on VDD_ESD
+    # Draw the n-well ring on VDD_SEC
     core_ring 0 0 $width $top $n_offset $n_wide \
         {nwell 0 nsd 0.3 locali 0.415 metal1 0.355} {nsc 0.085 mcon 0.085}
 
@@ -724,14 +724,15 @@ proc draw_core {} {
     move n [expr {$middle - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]um
     select clear
 
-    # Bridge VSS_ESD on met3, VDD_ESD on met4 and the secondary rails across the gap
+    # Bridge the secondary rails across the gap
+    # The stack rails stay apart, one pair of ports for each network, and
+    # meet only at the clamp in the top level.
     set vss_west [expr {$esd_network::x3 - 6.8}]
     set vss_east [expr {$esd_network::x3 + 6.8}]
     set vdd_west [expr {$esd_network::x2 - 4.0}]
     set vdd_east [expr {$esd_network::x2 + 4.0}]
-    core_rect metal3 $vss_west $height $vss_east $north
-    core_rect metal4 $vdd_west $height $vdd_east $north
-    core_rect metal2 $esd_network::vdd_sec_x $height [expr {$esd_network::vdd_sec_x + 1.0}] $north
+    set vdd_sec_x $esd_network::vdd_sec_x
+    core_rect metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north
     core_rect metal2 $esd_network::vss_sec_x $height [expr {$esd_network::vss_sec_x + 1.0}] $north
 
     # Tie the VSS_SEC rails to the east side of the p+ ring
@@ -739,13 +740,13 @@ proc draw_core {} {
     core_rect metal2 $esd_network::vss_sec_x $height [expr {$ring_east + $p_wide}] $north
     core_rect via1 [expr {$ring_east + 0.1}] [expr {$height + 0.1}] [expr {$ring_east + $p_wide - 0.1}] [expr {$north - 0.1}]
 
-    # Tie the n-well ring to VDD_ESD at its west side through a via stack
-    set ring_west [expr {-$n_offset - $n_wide / 2.0}]
-    core_rect metal4 [expr {$ring_west - 0.4}] $height $vdd_west $north
-    core_rect metal3 [expr {$ring_west - 0.35}] [expr {$height + 0.05}] [expr {$ring_west + 0.35}] [expr {$north - 0.05}]
-    core_rect metal2 [expr {$ring_west - 0.3}] [expr {$height + 0.1}] [expr {$ring_west + 0.3}] [expr {$north - 0.1}]
-    foreach layer {via1 via2 via3} {
-        core_rect $layer [expr {$ring_west - 0.25}] [expr {$height + 0.15}] [expr {$ring_west + 0.25}] [expr {$north - 0.15}]
+    # Tie the n-well ring to VDD_SEC at its east side on met3 over the VSS_SEC tie
+    set ring_east_n [expr {$width + $n_offset + $n_wide / 2.0}]
+    core_rect metal3 [expr {$vdd_sec_x + 0.05}] [expr {$height + 0.05}] [expr {$ring_east_n + 0.35}] [expr {$north - 0.05}]
+    core_rect via2 [expr {$vdd_sec_x + 0.1}] [expr {$height + 0.15}] [expr {$vdd_sec_x + 0.9}] [expr {$north - 0.15}]
+    core_rect metal2 [expr {$ring_east_n - 0.3}] [expr {$height + 0.1}] [expr {$ring_east_n + 0.3}] [expr {$north - 0.1}]
+    foreach layer {via1 via2} {
+        core_rect $layer [expr {$ring_east_n - 0.25}] [expr {$height + 0.15}] [expr {$ring_east_n + 0.25}] [expr {$north - 0.15}]
     }
 
     # Run each gate line from its network to the pair
@@ -780,9 +781,11 @@ proc draw_core {} {
             DRAINP metal2 [expr {$pair_east - 0.4}] [expr {$middle + 7.2}] $pair_east [expr {$middle + 7.6}] \
             DRAINN metal2 [expr {$pair_east - 0.4}] [expr {$middle - 7.6}] $pair_east [expr {$middle - 7.2}] \
             TAIL metal2 [expr {$pair_east - 0.4}] [expr {$middle - 0.2}] $pair_east [expr {$middle + 0.2}] \
-            VDD_ESD metal4 $vdd_west $height $vdd_east $north \
-            VSS_ESD metal3 $vss_west $height $vss_east $north \
-            VDD_SEC metal2 $esd_network::vdd_sec_x $height [expr {$esd_network::vdd_sec_x + 1.0}] $north \
+            VDD_ESDP metal4 $vdd_west $north $vdd_east [expr {$north + 1.0}] \
+            VSS_ESDP metal3 $vss_west $north $vss_east [expr {$north + 1.0}] \
+            VDD_ESDN metal4 $vdd_west [expr {$height - 1.0}] $vdd_east $height \
+            VSS_ESDN metal3 $vss_west [expr {$height - 1.0}] $vss_east $height \
+            VDD_SEC metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north \
             VSS_SEC metal1 $ring_east [expr {$middle - 0.5}] [expr {$ring_east + $p_wide}] [expr {$middle + 0.5}] \
             VSS metal1 [expr {$pair_x - 0.2}] [expr {$middle - 11.225}] [expr {$pair_x + 0.2}] [expr {$middle - 10.9}]] {
         core_port $name $layer [incr index] $x1 $y1 $x2 $y2

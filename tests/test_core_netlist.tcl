@@ -140,13 +140,13 @@ if {[catch {
     foreach {line name value} [regexp -all -line -inline {^(C\w+) \S+ \S+ (\S+)$} $text] {
         dict set capacitors $name $value
     }
-    foreach {name expected} {Cw0 1 Cw1 6 Cw2 14 Cw3 3 Cw4 6 Cw5 14 Cw6 3 Cw7 16 Cw8 1} {
+    foreach {name expected} {Cw0 1 Cw1 6 Cw2 14 Cw3 3 Cw4 6 Cw5 14 Cw6 3 Cw7 8 Cw8 1 Cw9 13 Cw10 3} {
         if {![dict exists $capacitors $name]} {
             error "capacitor $name is gone"
         }
         expect_value ${name}_fF [expr {[dict get $capacitors $name] * 1e15}] $expected 1e-4
     }
-    expect_value capacitor_count [dict size $capacitors] 9 0
+    expect_value capacitor_count [dict size $capacitors] 11 0
 } message]} {
     report well_capacitance $message
 } else {
@@ -159,6 +159,7 @@ set good [read $handle]
 close $handle
 foreach {case text} [list \
         turned_diode [string map {"X6 INP VDD_SEC" "X6 VDD_SEC INP"} $good] \
+        crossed_rail [string map {"X1 MUPP VDD_ESDP" "X1 MUPP VDD_ESDN"} $good] \
         missing_diode [regsub -line {^X12 .*$} $good ""] \
         garbled_diode [string map {"perim=10 area=5.25\nX7" "perim=ten area=5.25\nX7"} $good] \
         two_subcircuits "$good\n.subckt other A B\n.ends other\n" \

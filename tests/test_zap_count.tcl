@@ -107,13 +107,13 @@ proc zap_count {folder corner files current} {
         error "no zap path block $zap_path"
     }
 
-    # tie every port of the block but the lower path's through 1 Gohm
+    # tie every port of the block but PADP's lower path's through 1 Gohm
     set ports [lrange [regexp -all -inline {\S+} [netlist_line $zap_path {\.subckt\s+zap_path}]] 2 end]
     set nodes {}
     set ties {}
     foreach port $ports {
         switch -nocase -- $port {
-            lower {lappend nodes lower}
+            lower_p {lappend nodes lower}
             vss {lappend nodes 0}
             default {
                 lappend nodes tie_[string tolower $port]
@@ -122,7 +122,7 @@ proc zap_count {folder corner files current} {
         }
     }
     if {[lsearch $nodes lower] < 0 || [lsearch $nodes 0] < 0} {
-        error "zap_path has no LOWER or VSS port: $ports"
+        error "zap_path has no LOWER_P or VSS port: $ports"
     }
 
     set lines [concat [list "* zap count at [dict get $corner name]"] [kit_models $corner] [list \

@@ -2,7 +2,9 @@
 
 * Each part has the despadrx node names that the zap figures read, driven by PWL sources
 * against its own VSS. One side of a part is strong and the other weak, and part b swaps
-* them, so every worst is taken once from each side. The worked answers are in
+* them, so every worst is taken once from each side. The strong side's stack rails would
+* put 13 V on a weak side's D2 (24 - 11 V) and 12.7 V on its D3 (-0.3 + 13 V), so a figure
+* taken against the other network's rail tops the worked 12 V. The worked answers are in
 * tests/test_zap_figures.tcl.
 
 * one pad network and its gate
@@ -22,11 +24,13 @@ Vmup MUP VSS pwl(0 0 10n 11 20n 0 30n 0)
 Vmdn MDN VSS pwl(0 0 10n 0.2 20n -0.3 30n 0)
 .ends weak
 
-* shared nodes of a part
-.subckt rails TAIL VDD_STACK VSS_STACK VSS_SEC VDD_SEC VSS
+* rails of a part, each stack rail on its own side's network
+.subckt rails TAIL VDD_STRONG VSS_STRONG VDD_WEAK VSS_WEAK VSS_SEC VDD_SEC VSS
 Vtail TAIL VSS pwl(0 0 10n 0.4 20n 0.2 30n 0)
-Vvdd_stack VDD_STACK VSS pwl(0 0 10n 19 20n 0 30n 0)
-Vvss_stack VSS_STACK VSS pwl(0 0 10n 0.5 20n 0 30n 0)
+Vvdd_strong VDD_STRONG VSS pwl(0 0 10n 24 20n 0 30n 0)
+Vvss_strong VSS_STRONG VSS pwl(0 0 10n 0.5 20n -13 30n 0)
+Vvdd_weak VDD_WEAK VSS pwl(0 0 10n 12 20n 0 30n 0)
+Vvss_weak VSS_WEAK VSS pwl(0 0 10n 0.5 20n 0 30n 0)
 Vvss_sec VSS_SEC VSS pwl(0 0 10n 0.1 20n -2.0 30n 0)
 Vvdd_sec VDD_SEC VSS pwl(0 0 10n 2.5 20n 0.5 30n 0)
 .ends rails
@@ -48,7 +52,7 @@ Rd4_sub d4 0 1k
 .subckt part_a VSS
 Xp inp s1n padp_core mupp mdnp VSS strong
 Xn inn s1p padn_core mupn mdnn VSS weak
-Xrails tail1 vdd_stack vss_stack vss_sec vdd_sec VSS rails
+Xrails tail1 vdd_stack_p vss_stack_p vdd_stack_n vss_stack_n vss_sec vdd_sec VSS rails
 Xwellp wells scale=1
 Xwelln wells scale=2
 .ends part_a
@@ -56,7 +60,7 @@ Xwelln wells scale=2
 .subckt part_b VSS
 Xp inp s1n padp_core mupp mdnp VSS weak
 Xn inn s1p padn_core mupn mdnn VSS strong
-Xrails tail1 vdd_stack vss_stack vss_sec vdd_sec VSS rails
+Xrails tail1 vdd_stack_n vss_stack_n vdd_stack_p vss_stack_p vss_sec vdd_sec VSS rails
 Xwellp wells scale=2
 Xwelln wells scale=1
 .ends part_b

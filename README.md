@@ -109,12 +109,12 @@ layout/core.tcl draws the core in Magic (`make layout`, about 10 s) and writes b
 | D1, D4 (on the pad) | five 0.5 x 8.5 um n+ fingers with one licon column each, 0.315 um from six 1.27 um p+ bars with four columns each |
 | D2, D3 | five 0.59 x 8.5 um n+ fingers with two licon columns each, 0.27 um from the same bars |
 | isolated p-wells | 13.53 x 9.18 um, one for each stack diode |
-| deep n-wells | one 29.97 x 11.24 um well for D1 and D2 on MUP, one 15.59 x 11.24 um well each for D3 (on VDD_ESD) and D4 (on MDN) |
-| zap-path metal | met1 over met2 strips over every finger and bar, widening toward their bus as they collect current; 7.6 um buses for the pad (between the rows), MUP and MDN; VDD collected on met3 over D2 and carried on an 8 um met4 route, VSS on a 13.6 um met3 plate over D3 |
+| deep n-wells | one 29.97 x 11.24 um well for D1 and D2 on MUP, one 15.59 x 11.24 um well each for D3 (on its network's VDD_ESDP or VDD_ESDN) and D4 (on MDN) |
+| zap-path metal | met1 over met2 strips over every finger and bar, widening toward their bus as they collect current; 7.6 um buses for the pad (between the rows), MUP and MDN; VDD collected on met3 over D2 and carried on an 8 um met4 route to the network's own port, VSS on a 13.6 um met3 plate over D3 to its own port |
 | R_S | three 1 x 16 um res_generic_po segments in series, 2.4 kohm |
 | secondary pair | one 0.5 x 14 um finger each, its ring 0.34 um away and contacted on all four sides |
 | bleeders | 0.42/3 um devices |
-| guard rings | a 0.8 um p+ ring on VSS_SEC 1 um outside the networks, and a 1 um n-well ring on VDD_ESD 3.5 um outside them, between the ESD half and the pair |
+| guard rings | a 0.8 um p+ ring on VSS_SEC 1 um outside the networks, and a 1 um n-well ring on VDD_SEC 3.5 um outside them, between the ESD half and the pair, tied on met3 across the gap |
 | ESD half | under the kit's substrate-isolation marker up to the p+ ring, so its substrate is the net VSS_SEC, apart from the receiver's VSS |
 | first pair | 32/0.8 um a device, four 8 um fingers in two rows, A B B A over B A A B, one dummy at each row end, drains at the row ends and in the other row's middle |
 
@@ -128,7 +128,18 @@ Every strip and bus of a zap path carries the 1.33 A peak of a 2 kV zap at no mo
 
 Each network's lower row faces the other network's, with no ring between them. The p+ ring is 55.6 x 97.6 um outside and the n-well ring 61 x 103 um.
 
-The primary stacks (VDD_ESD, VSS_ESD) and the secondary pair with the bleeders (VDD_SEC, VSS_SEC) have their own rails at the core's ports, so that the top level can place each path's on-resistance estimate beside the rail metal. Magic extracts no isolated-well or deep n-well junction and gives resistor poly no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The test drawn_wells measures the wells and the resistor in the GDS and fails when esd_wells differs by more than 2 %.
+Each pad network's stacks have a pair of rail ports of their own, and the secondary pair, the bleeders and the guard rings share two more. The top level places each path's counted resistance at its port and joins the two networks' rails only on the way to the clamp, so a zapped stack's contact drop never lifts the other network's rail.
+
+| Core port | Metal | Carries |
+|---|---|---|
+| VDD_ESDP, VDD_ESDN | 8 um met4 | the network's D2 cathodes and its D3's deep n-well tie |
+| VSS_ESDP, VSS_ESDN | 13.6 um met3 | the network's D3 anodes |
+| VDD_SEC | 1 um met2 | both secondary p-diodes' n-well rings, the MUP bleeders and the n-well guard ring |
+| VSS_SEC | met1 on the p+ ring | both secondary n-diodes' rings, the MDN bleeders and the p+ guard ring |
+
+Each stack port and each pad port is labelled across the whole width of the metal that carries the zap current into it (the pad trunk's 7.6 um for PADP and PADN), so that a count taken from the labels sees no crowding at the port.
+
+Magic extracts no isolated-well or deep n-well junction and gives resistor poly no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The test drawn_wells measures the wells and the resistor in the GDS and fails when esd_wells differs by more than 2 %.
 
 Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and the schematic's rs_int, and takes Magic's linear well capacitances out of the extracted capacitors, since esd_wells models those junctions. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
 
