@@ -24,10 +24,11 @@ XD3 VSS MDN sky130_fd_pr__diode_pw2nd_05v5 area=25.075 perim=90.9 rs_int=28.3 $ 
 XD4 MDN PAD sky130_fd_pr__diode_pw2nd_05v5 area=21.25 perim=90 rs_int=28.3 $ same fingers as D1, 1.33 ohm
 
 * mid-node bleeders
-* Keep L under 4 um. The longer pfet_01v8 bins stall the HBM transient once the drain
-* junction is forward-biased, and the nfet_01v8 bin at L = 20 um has no operating point at ss, 105 C.
-XMbleed_up MUP VSS_SEC VDD_SEC VDD_SEC sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 70 to 170 kohm, far above 1/(w C) at 1 GHz
-XMbleed_dn MDN VDD_SEC VSS_SEC VSS_SEC sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 18 to 55 kohm, far above 1/(w C) at 1 GHz
+* Poly over field oxide, so that no junction of theirs can carry zap current around D2 or D3.
+* They only hold the mid nodes against the wells' nA leakage at 105 C. The kit's res_high_po
+* model carries the poly's capacitance to its third terminal, so esd_wells holds none for them.
+XRbleed_up MUP VDD_SEC VSS_SEC sky130_fd_pr__res_high_po_0p35 l=70 $ five 14 um segments with five heads, 74.5 kohm at tt (69 to 86 kohm), far above 1/(w C) at 1 GHz
+XRbleed_dn MDN VSS_SEC VSS_SEC sky130_fd_pr__res_high_po_0p35 l=70 $ drawn as XRbleed_up
 
 * series resistor
 * Its poly-to-substrate capacitance is no layout device, so its estimate sits in the top level.

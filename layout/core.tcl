@@ -326,19 +326,20 @@ namespace eval esd_network {
 
         # Place the secondary pair, the bleeders and their rails
         # Each secondary diode is one 0.5 x 14 um finger with its ring 0.34 um
-        # away on every side.
+        # away on every side. Each bleeder is five 14 um res_high_po segments
+        # side by side, 18.16 um tall with their heads, above and below IN.
         set diode_x 41.0
         set sec_dn_y 12.0
         set sec_up_y 33.0
-        set fet_x 45.0
-        set bleed_up_y 43.5
-        set bleed_dn_y 1.8
+        set bleed_x 45.035
+        set bleed_up_y 34.92
+        set bleed_dn_y 10.08
         set vdd_sec_x 48.0
         set vss_sec_x 49.5
         place XDsec_dn diode_pw2nd_05v5 $diode_x $sec_dn_y 0 {w 0.5 l 14}
         place XDsec_up diode_pd2nw_05v5 $diode_x $sec_up_y 0 {w 0.5 l 14}
-        place XMbleed_up pfet_01v8 $fet_x $bleed_up_y 0 {w 0.42 l 3 viagr 100}
-        place XMbleed_dn nfet_01v8 $fet_x $bleed_dn_y 0 {w 0.42 l 3 viagr 100}
+        place XRbleed_up res_high_po_0p35 $bleed_x $bleed_up_y 0 {w 0.35 l 14 nx 5 guard 0}
+        place XRbleed_dn res_high_po_0p35 $bleed_x $bleed_dn_y 0 {w 0.35 l 14 nx 5 guard 0}
         rect metal2 $vdd_sec_x 0 [+ $vdd_sec_x 1.0] $height
         rect metal2 $vss_sec_x 0 [+ $vss_sec_x 1.0] $height
 
@@ -370,26 +371,41 @@ namespace eval esd_network {
         rect metal2 [- $width 1.1] [- $in_y 0.5] $width [+ $in_y 0.5]
         rect via1 [- $width 1.0] [- $in_y 0.4] [- $width 0.1] [+ $in_y 0.4]
 
-        # Feed MUP to the pull-up drain from the east end of its bus
+        # Chain each bleeder's segments through their heads
+        # Segments sit 0.83 um apart and each head's met1 is 0.25 x 2.1 um at
+        # the segment's end. The upper bleeder's free ends are its west top
+        # and east bottom heads, the lower one's its west bottom and east top.
+        set segments [lmap k {-2 -1 0 1 2} {+ $bleed_x [* $k 0.83]}]
+        foreach {y first} [list $bleed_up_y -1 $bleed_dn_y 1] {
+            foreach pair {{0 1} {1 2} {2 3} {3 4}} {
+                lassign $pair west east
+                set side [expr {$west % 2 == 0 ? $first : -$first}]
+                set end [+ $y [* $side 9.05]]
+                rect metal1 [- [lindex $segments $west] 0.125] $end \
+                    [+ [lindex $segments $east] 0.125] [- $end [* $side 0.8]]
+            }
+        }
+
+        # Feed MUP to the upper bleeder's west top head from the east end of its bus
         set mup_x [+ $x2 6.3]
-        stacked [- $mup_x 0.4] $mup_edge [+ $mup_x 0.4] [+ $bleed_up_y 0.4]
-        rect metal1 $mup_x [- $bleed_up_y 0.4] [- $fet_x 3.0] [+ $bleed_up_y 0.4]
-        rect metal1 [- $fet_x 3.0] [- $bleed_up_y 0.21] [- $fet_x 1.53] [+ $bleed_up_y 0.21]
+        set mup_line 43.5
+        set west_head [- [lindex $segments 0] 0.125]
+        stacked [- $mup_x 0.4] $mup_edge [+ $mup_x 0.4] [+ $mup_line 0.4]
+        rect metal1 $mup_x [- $mup_line 0.4] $west_head [+ $mup_line 0.4]
 
-        # Feed MDN to the pull-down drain from the east end of its bus
+        # Feed MDN to the lower bleeder's west bottom head from the east end of its bus
         set mdn_x [+ $x3 5.55]
-        rect metal2 [- $mdn_x 0.25] [- $bleed_dn_y 0.4] [+ $mdn_x 0.25] [- $mdn_edge 0.5]
-        rect metal2 [- $mdn_x 0.25] [- $bleed_dn_y 0.4] [- $fet_x 2.3] [+ $bleed_dn_y 0.4]
-        rect metal1 [- $fet_x 3.1] [- $bleed_dn_y 0.21] [- $fet_x 1.53] [+ $bleed_dn_y 0.21]
-        rect via1 [- $fet_x 3.0] [- $bleed_dn_y 0.15] [- $fet_x 2.4] [+ $bleed_dn_y 0.15]
+        set mdn_line 1.8
+        rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [+ $mdn_x 0.25] [- $mdn_edge 0.5]
+        rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [- $west_head 0.6] [+ $mdn_line 0.4]
+        rect metal1 [- $west_head 1.3] [- $mdn_line 0.4] $west_head [+ $mdn_line 0.4]
+        rect via1 [- $west_head 1.2] [- $mdn_line 0.3] [- $west_head 0.7] [+ $mdn_line 0.3]
 
-        # Tie the bleeder sources and gates
-        foreach {y source gate} [list $bleed_up_y $vdd_sec_x $vss_sec_x $bleed_dn_y $vss_sec_x $vdd_sec_x] {
-            rect metal1 [+ $fet_x 1.53] [- $y 0.21] [+ $source 1.0] [+ $y 0.21]
-            rect via1 [+ $source 0.1] [- $y 0.15] [+ $source 0.9] [+ $y 0.15]
-            rect metal1 [- $fet_x 0.3] [+ $y 0.4] [+ $fet_x 0.3] [+ $y 1.95]
-            rect metal1 [- $fet_x 0.3] [+ $y 1.55] [+ $gate 1.0] [+ $y 1.95]
-            rect via1 [+ $gate 0.1] [+ $y 1.6] [+ $gate 0.9] [+ $y 1.9]
+        # Tie the upper bleeder's east bottom head to VDD_SEC, the lower one's top head to VSS_SEC
+        set east_head [+ [lindex $segments end] 0.125]
+        foreach {y line} [list [- $bleed_up_y 8.5] $vdd_sec_x [+ $bleed_dn_y 8.5] $vss_sec_x] {
+            rect metal1 [- $east_head 0.25] [- $y 0.4] [+ $line 1.0] [+ $y 0.4]
+            rect via1 [+ $line 0.1] [- $y 0.3] [+ $line 0.9] [+ $y 0.3]
         }
 
         # Label the ports in schematic order

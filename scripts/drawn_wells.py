@@ -9,6 +9,7 @@ DEEP_NWELL = (64, 18)
 NWELL = (64, 20)
 POLY_RESISTOR = (66, 13)
 POLY = (66, 20)
+HIGH_POLY_IMPLANT = (86, 20)
 
 
 def fail(message):
@@ -52,13 +53,18 @@ def main():
         print(f"dnwell {polygon.area() * unit * unit:.4f} {polygon.perimeter() * unit:.4f}")
 
     # Give each poly resistor body its length along the current, the longer side
+    # Bodies under the p+ poly implant are res_high_po, whose kit model carries
+    # its own poly capacitance, so they are listed apart from the plain poly.
     bodies = (region(layout, top, POLY_RESISTOR) & region(layout, top, POLY)).merged()
-    for polygon in bodies.each():
-        box = polygon.bbox()
-        if not polygon.is_box():
-            fail(f"poly resistor body at {box} is not a rectangle")
-        width, length = sorted((box.width() * unit, box.height() * unit))
-        print(f"poly_resistor {width:.4f} {length:.4f}")
+    implant = region(layout, top, HIGH_POLY_IMPLANT)
+    for kind, found in (("poly_resistor", bodies.not_interacting(implant)),
+                        ("high_poly_resistor", bodies.interacting(implant))):
+        for polygon in found.each():
+            box = polygon.bbox()
+            if not polygon.is_box():
+                fail(f"poly resistor body at {box} is not a rectangle")
+            width, length = sorted((box.width() * unit, box.height() * unit))
+            print(f"{kind} {width:.4f} {length:.4f}")
 
 
 main()

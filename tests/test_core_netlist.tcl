@@ -117,7 +117,8 @@ if {[catch {
     if {![regexp -line {^Xesdn\.XDsec_up INN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 } $text]} {
         error "Xesdn.XDsec_up is missing or turned round"
     }
-    if {![regexp -line {^X13 DRAINP INP TAIL VSS } $text] || ![regexp -line {^Cw0 PADP VSS 1e-15$} $text]} {
+    if {![regexp -line {^X13 DRAINP INP TAIL VSS } $text] || ![regexp -line {^Cw0 PADP VSS 1e-15$} $text]
+            || ![regexp -line {^X14 MUPP \S+ VSS_SEC sky130_fd_pr__res_high_po_0p35 l=14$} $text]} {
         error "a line that is no kit diode was not passed through"
     }
     if {![regexp -line {^Xesdp\.XD1 .* rs_int=(\S+)$} $text -> rs_int] || $rs_int ne "12.75"} {

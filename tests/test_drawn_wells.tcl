@@ -16,9 +16,9 @@ proc measure {gds} {
     if {[catch {exec $env(PYTHON_EXE) scripts/drawn_wells.py $gds 2>@1} output]} {
         error "drawn_wells failed: $output"
     }
-    set drawn [dict create pwell {} dnwell {} poly_resistor {}]
+    set drawn [dict create pwell {} dnwell {} poly_resistor {} high_poly_resistor {}]
     foreach line [split $output "\n"] {
-        if {[regexp {^(pwell|dnwell|poly_resistor) (\S+) (\S+)$} $line -> kind first second]} {
+        if {[regexp {^(pwell|dnwell|poly_resistor|high_poly_resistor) (\S+) (\S+)$} $line -> kind first second]} {
             dict lappend drawn $kind [list $first $second]
         } elseif {![regexp {^drawn_wells: } $line]} {
             error "unparsed line from drawn_wells: $line"
@@ -121,8 +121,15 @@ if {[catch {
     expect_value dnwell_area [lindex [dict get $drawn dnwell] 0 0] 240 0.01
     expect_value dnwell_perim [lindex [dict get $drawn dnwell] 0 1] 64 0.01
     expect_value poly_length [lindex [dict get $drawn poly_resistor] 0 1] 20 0.01
+    expect_value high_poly_width [lindex [dict get $drawn high_poly_resistor] 0 0] 0.35 0.01
+    expect_value high_poly_length [lindex [dict get $drawn high_poly_resistor] 0 1] 14 0.01
     if {[llength $pwells] != 2} {
         error "[llength $pwells] p-wells found, 2 drawn"
+    }
+    foreach kind {poly_resistor high_poly_resistor} {
+        if {[llength [dict get $drawn $kind]] != 1} {
+            error "[llength [dict get $drawn $kind]] bodies of $kind found, 1 drawn"
+        }
     }
 } message]} {
     report known_wells $message
@@ -160,6 +167,7 @@ if {[catch {
         error [join $problems "; "]
     }
     puts "  [llength [dict get $drawn pwell]] p-wells, [llength [dict get $drawn dnwell]] deep n-wells and [llength [dict get $drawn poly_resistor]] resistor bodies agree within 2 %"
+    puts "  [llength [dict get $drawn high_poly_resistor]] res_high_po bodies left out, whose kit model carries their capacitance"
 } message]} {
     report core_wells $message
 } else {

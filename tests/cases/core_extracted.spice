@@ -14,6 +14,7 @@ X10 MDNN PADN sky130_fd_pr__diode_pw2nd_05v5 perim=90 area=21.25
 X11 VSS_SEC INN sky130_fd_pr__diode_pw2nd_05v5 perim=10 area=5.25
 X12 INN VDD_SEC sky130_fd_pr__diode_pd2nw_05v5 perim=10 area=5.25
 X13 DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=1.16 ps=8.29 w=8 l=0.8
+X14 MUPP a_43_26# VSS_SEC sky130_fd_pr__res_high_po_0p35 l=14
 Cw0 PADP VSS 1e-15
 Cw1 MUPP VSS 30e-15
 Cw2 PADP MUPP 20e-15

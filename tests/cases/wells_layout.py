@@ -1,4 +1,4 @@
-"""Write a small GDS with wells and a poly resistor of known size."""
+"""Write a small GDS with wells and poly resistors of known size."""
 
 import sys
 
@@ -24,5 +24,10 @@ top.shapes(layout.layer(64, 20)).insert(ring)
 # poly resistor 1 um wide and 20 um long
 box((66, 20), 30, 0, 31, 20)
 box((66, 13), 30, 0, 31, 20)
+
+# res_high_po body 0.35 um wide and 14 um long under its p+ poly implant
+box((66, 20), 34, 0, 34.35, 16.16)
+box((66, 13), 34, 1.08, 34.35, 15.08)
+box((86, 20), 33.54, -0.2, 34.81, 16.36)
 
 layout.write(sys.argv[1])

@@ -113,7 +113,7 @@ layout/core.tcl draws the core in Magic (`make layout`, about 10 s) and writes b
 | zap-path metal | met1 over met2 strips over every finger and bar, widening toward their bus as they collect current; 7.6 um buses for the pad (between the rows), MUP and MDN; VDD collected on met3 over D2 and carried on an 8 um met4 route to the network's own port, VSS on a 13.6 um met3 plate over D3 to its own port |
 | R_S | three 1 x 16 um res_generic_po segments in series, 2.4 kohm |
 | secondary pair | one 0.5 x 14 um finger each, its ring 0.34 um away and contacted on all four sides |
-| bleeders | 0.42/3 um devices |
+| bleeders | five 0.35 x 14 um res_high_po segments in series each, MUP to VDD_SEC and MDN to VSS_SEC, east of the secondary pair, 74.5 kohm at tt with their heads (69 to 86 kohm over the corners) |
 | guard rings | a 0.8 um p+ ring on VSS_SEC 1 um outside the networks, and a 1 um n-well ring on VDD_SEC 3.5 um outside them, between the ESD half and the pair, tied on met3 across the gap |
 | ESD half | under the kit's substrate-isolation marker up to the p+ ring, so its substrate is the net VSS_SEC, apart from the receiver's VSS |
 | first pair | 32/0.8 um a device, four 8 um fingers in two rows, A B B A over B A A B, one dummy at each row end, drains at the row ends and in the other row's middle |
@@ -139,7 +139,7 @@ Each pad network's stacks have a pair of rail ports of their own, and the second
 
 Each stack port and each pad port is labelled across the whole width of the metal that carries the zap current into it (the pad trunk's 7.6 um for PADP and PADN), so that a count taken from the labels sees no crowding at the port.
 
-Magic extracts no isolated-well or deep n-well junction and gives resistor poly no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The test drawn_wells measures the wells and the resistor in the GDS and fails when esd_wells differs by more than 2 %.
+Magic extracts no isolated-well or deep n-well junction and gives R_S's res_generic_po no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The bleeders need no estimate there, because the kit's res_high_po model holds its own poly-to-substrate capacitance on its third terminal (VSS_SEC). The test drawn_wells measures the wells and R_S's bodies in the GDS, tells the bleeders' bodies apart by their p+ poly implant, and fails when esd_wells differs by more than 2 %.
 
 Magic's extraction names devices X0, X1 and so on and gives the kit diodes no rs_int. `make extracted` runs `signoff extract` and then scripts/core_netlist.tcl, which merges each diode's fingers, gives it its schematic name (Xesdp.XD1) and the schematic's rs_int, and takes Magic's linear well capacitances out of the extracted capacitors, since esd_wells models those junctions. The netlist is written to build/core/core.spice, which the sign-off configurations simulate. The pair's eight fingers stay separate devices, each with its own mismatch draw. Every bench sources benches/kit_diodes.ctl, the one place for the diode workarounds, and an altermod there that finds no instance is an ngspice error, which voids the run.
 
