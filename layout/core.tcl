@@ -326,19 +326,20 @@ namespace eval esd_network {
 
         # Place the secondary pair, the bleeders and their rails
         # Each secondary diode is one 0.5 x 14 um finger with its ring 0.34 um
-        # away on every side.
+        # away on every side. Each bleeder is five 14 um res_high_po segments
+        # side by side, 18.16 um tall with their heads, above and below IN.
         set diode_x 41.0
         set sec_dn_y 12.0
         set sec_up_y 33.0
-        set fet_x 45.0
-        set bleed_up_y 43.5
-        set bleed_dn_y 1.8
+        set bleed_x 45.035
+        set bleed_up_y 34.92
+        set bleed_dn_y 10.08
         set vdd_sec_x 48.0
         set vss_sec_x 49.5
         place XDsec_dn diode_pw2nd_05v5 $diode_x $sec_dn_y 0 {w 0.5 l 14}
         place XDsec_up diode_pd2nw_05v5 $diode_x $sec_up_y 0 {w 0.5 l 14}
-        place XMbleed_up pfet_01v8 $fet_x $bleed_up_y 0 {w 0.42 l 3 viagr 100}
-        place XMbleed_dn nfet_01v8 $fet_x $bleed_dn_y 0 {w 0.42 l 3 viagr 100}
+        place XRbleed_up res_high_po_0p35 $bleed_x $bleed_up_y 0 {w 0.35 l 14 nx 5 guard 0}
+        place XRbleed_dn res_high_po_0p35 $bleed_x $bleed_dn_y 0 {w 0.35 l 14 nx 5 guard 0}
         rect metal2 $vdd_sec_x 0 [+ $vdd_sec_x 1.0] $height
         rect metal2 $vss_sec_x 0 [+ $vss_sec_x 1.0] $height
 
@@ -370,26 +371,41 @@ namespace eval esd_network {
         rect metal2 [- $width 1.1] [- $in_y 0.5] $width [+ $in_y 0.5]
         rect via1 [- $width 1.0] [- $in_y 0.4] [- $width 0.1] [+ $in_y 0.4]
 
-        # Feed MUP to the pull-up drain from the east end of its bus
+        # Chain each bleeder's segments through their heads
+        # Segments sit 0.83 um apart and each head's met1 is 0.25 x 2.1 um at
+        # the segment's end. The upper bleeder's free ends are its west top
+        # and east bottom heads, the lower one's its west bottom and east top.
+        set segments [lmap k {-2 -1 0 1 2} {+ $bleed_x [* $k 0.83]}]
+        foreach {y first} [list $bleed_up_y -1 $bleed_dn_y 1] {
+            foreach pair {{0 1} {1 2} {2 3} {3 4}} {
+                lassign $pair west east
+                set side [expr {$west % 2 == 0 ? $first : -$first}]
+                set end [+ $y [* $side 9.05]]
+                rect metal1 [- [lindex $segments $west] 0.125] $end \
+                    [+ [lindex $segments $east] 0.125] [- $end [* $side 0.8]]
+            }
+        }
+
+        # Feed MUP to the upper bleeder's west top head from the east end of its bus
         set mup_x [+ $x2 6.3]
-        stacked [- $mup_x 0.4] $mup_edge [+ $mup_x 0.4] [+ $bleed_up_y 0.4]
-        rect metal1 $mup_x [- $bleed_up_y 0.4] [- $fet_x 3.0] [+ $bleed_up_y 0.4]
-        rect metal1 [- $fet_x 3.0] [- $bleed_up_y 0.21] [- $fet_x 1.53] [+ $bleed_up_y 0.21]
+        set mup_line 43.5
+        set west_head [- [lindex $segments 0] 0.125]
+        stacked [- $mup_x 0.4] $mup_edge [+ $mup_x 0.4] [+ $mup_line 0.4]
+        rect metal1 $mup_x [- $mup_line 0.4] $west_head [+ $mup_line 0.4]
 
-        # Feed MDN to the pull-down drain from the east end of its bus
+        # Feed MDN to the lower bleeder's west bottom head from the east end of its bus
         set mdn_x [+ $x3 5.55]
-        rect metal2 [- $mdn_x 0.25] [- $bleed_dn_y 0.4] [+ $mdn_x 0.25] [- $mdn_edge 0.5]
-        rect metal2 [- $mdn_x 0.25] [- $bleed_dn_y 0.4] [- $fet_x 2.3] [+ $bleed_dn_y 0.4]
-        rect metal1 [- $fet_x 3.1] [- $bleed_dn_y 0.21] [- $fet_x 1.53] [+ $bleed_dn_y 0.21]
-        rect via1 [- $fet_x 3.0] [- $bleed_dn_y 0.15] [- $fet_x 2.4] [+ $bleed_dn_y 0.15]
+        set mdn_line 1.8
+        rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [+ $mdn_x 0.25] [- $mdn_edge 0.5]
+        rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [- $west_head 0.6] [+ $mdn_line 0.4]
+        rect metal1 [- $west_head 1.3] [- $mdn_line 0.4] $west_head [+ $mdn_line 0.4]
+        rect via1 [- $west_head 1.2] [- $mdn_line 0.3] [- $west_head 0.7] [+ $mdn_line 0.3]
 
-        # Tie the bleeder sources and gates
-        foreach {y source gate} [list $bleed_up_y $vdd_sec_x $vss_sec_x $bleed_dn_y $vss_sec_x $vdd_sec_x] {
-            rect metal1 [+ $fet_x 1.53] [- $y 0.21] [+ $source 1.0] [+ $y 0.21]
-            rect via1 [+ $source 0.1] [- $y 0.15] [+ $source 0.9] [+ $y 0.15]
-            rect metal1 [- $fet_x 0.3] [+ $y 0.4] [+ $fet_x 0.3] [+ $y 1.95]
-            rect metal1 [- $fet_x 0.3] [+ $y 1.55] [+ $gate 1.0] [+ $y 1.95]
-            rect via1 [+ $gate 0.1] [+ $y 1.6] [+ $gate 0.9] [+ $y 1.9]
+        # Tie the upper bleeder's east bottom head to VDD_SEC, the lower one's top head to VSS_SEC
+        set east_head [+ [lindex $segments end] 0.125]
+        foreach {y line} [list [- $bleed_up_y 8.5] $vdd_sec_x [+ $bleed_dn_y 8.5] $vss_sec_x] {
+            rect metal1 [- $east_head 0.25] [- $y 0.4] [+ $line 1.0] [+ $y 0.4]
+            rect via1 [+ $line 0.1] [- $y 0.3] [+ $line 0.9] [+ $y 0.3]
         }
 
         # Label the ports in schematic order
@@ -685,7 +701,7 @@ proc draw_core {} {
 
     # Set the guard rings around the ESD half
     # The p+ ring on VSS_SEC lies 1 um outside the networks. The n-well ring
-    # on VDD_ESD lies 3.5 um outside them, so that it keeps the 4.5 um
+    # on VDD_SEC lies 3.5 um outside them, so that it keeps the 4.5 um
     # deep n-well to n-well spacing from the D1 and D4 wells, 1 um inside
     # the west edge.
     set p_offset 1.0
@@ -707,7 +723,7 @@ proc draw_core {} {
     core_ring 0 0 $width $top $p_offset $p_wide \
         {psd 0 locali 0.06 metal1 0} {psc 0.255 mcon 0.265}
 
-    # Draw the n-well ring on VDD_ESD
+    # Draw the n-well ring on VDD_SEC
     core_ring 0 0 $width $top $n_offset $n_wide \
         {nwell 0 nsd 0.3 locali 0.415 metal1 0.355} {nsc 0.085 mcon 0.085}
 
@@ -724,14 +740,15 @@ proc draw_core {} {
     move n [expr {$middle - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]um
     select clear
 
-    # Bridge VSS_ESD on met3, VDD_ESD on met4 and the secondary rails across the gap
+    # Bridge the secondary rails across the gap
+    # The stack rails stay apart, one pair of ports for each network, and
+    # meet only at the clamp in the top level.
     set vss_west [expr {$esd_network::x3 - 6.8}]
     set vss_east [expr {$esd_network::x3 + 6.8}]
     set vdd_west [expr {$esd_network::x2 - 4.0}]
     set vdd_east [expr {$esd_network::x2 + 4.0}]
-    core_rect metal3 $vss_west $height $vss_east $north
-    core_rect metal4 $vdd_west $height $vdd_east $north
-    core_rect metal2 $esd_network::vdd_sec_x $height [expr {$esd_network::vdd_sec_x + 1.0}] $north
+    set vdd_sec_x $esd_network::vdd_sec_x
+    core_rect metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north
     core_rect metal2 $esd_network::vss_sec_x $height [expr {$esd_network::vss_sec_x + 1.0}] $north
 
     # Tie the VSS_SEC rails to the east side of the p+ ring
@@ -739,13 +756,13 @@ proc draw_core {} {
     core_rect metal2 $esd_network::vss_sec_x $height [expr {$ring_east + $p_wide}] $north
     core_rect via1 [expr {$ring_east + 0.1}] [expr {$height + 0.1}] [expr {$ring_east + $p_wide - 0.1}] [expr {$north - 0.1}]
 
-    # Tie the n-well ring to VDD_ESD at its west side through a via stack
-    set ring_west [expr {-$n_offset - $n_wide / 2.0}]
-    core_rect metal4 [expr {$ring_west - 0.4}] $height $vdd_west $north
-    core_rect metal3 [expr {$ring_west - 0.35}] [expr {$height + 0.05}] [expr {$ring_west + 0.35}] [expr {$north - 0.05}]
-    core_rect metal2 [expr {$ring_west - 0.3}] [expr {$height + 0.1}] [expr {$ring_west + 0.3}] [expr {$north - 0.1}]
-    foreach layer {via1 via2 via3} {
-        core_rect $layer [expr {$ring_west - 0.25}] [expr {$height + 0.15}] [expr {$ring_west + 0.25}] [expr {$north - 0.15}]
+    # Tie the n-well ring to VDD_SEC at its east side on met3 over the VSS_SEC tie
+    set ring_east_n [expr {$width + $n_offset + $n_wide / 2.0}]
+    core_rect metal3 [expr {$vdd_sec_x + 0.05}] [expr {$height + 0.05}] [expr {$ring_east_n + 0.35}] [expr {$north - 0.05}]
+    core_rect via2 [expr {$vdd_sec_x + 0.1}] [expr {$height + 0.15}] [expr {$vdd_sec_x + 0.9}] [expr {$north - 0.15}]
+    core_rect metal2 [expr {$ring_east_n - 0.3}] [expr {$height + 0.1}] [expr {$ring_east_n + 0.3}] [expr {$north - 0.1}]
+    foreach layer {via1 via2} {
+        core_rect $layer [expr {$ring_east_n - 0.25}] [expr {$height + 0.15}] [expr {$ring_east_n + 0.25}] [expr {$north - 0.15}]
     }
 
     # Run each gate line from its network to the pair
@@ -780,9 +797,11 @@ proc draw_core {} {
             DRAINP metal2 [expr {$pair_east - 0.4}] [expr {$middle + 7.2}] $pair_east [expr {$middle + 7.6}] \
             DRAINN metal2 [expr {$pair_east - 0.4}] [expr {$middle - 7.6}] $pair_east [expr {$middle - 7.2}] \
             TAIL metal2 [expr {$pair_east - 0.4}] [expr {$middle - 0.2}] $pair_east [expr {$middle + 0.2}] \
-            VDD_ESD metal4 $vdd_west $height $vdd_east $north \
-            VSS_ESD metal3 $vss_west $height $vss_east $north \
-            VDD_SEC metal2 $esd_network::vdd_sec_x $height [expr {$esd_network::vdd_sec_x + 1.0}] $north \
+            VDD_ESDP metal4 $vdd_west $north $vdd_east [expr {$north + 1.0}] \
+            VSS_ESDP metal3 $vss_west $north $vss_east [expr {$north + 1.0}] \
+            VDD_ESDN metal4 $vdd_west [expr {$height - 1.0}] $vdd_east $height \
+            VSS_ESDN metal3 $vss_west [expr {$height - 1.0}] $vss_east $height \
+            VDD_SEC metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north \
             VSS_SEC metal1 $ring_east [expr {$middle - 0.5}] [expr {$ring_east + $p_wide}] [expr {$middle + 0.5}] \
             VSS metal1 [expr {$pair_x - 0.2}] [expr {$middle - 11.225}] [expr {$pair_x + 0.2}] [expr {$middle - 10.9}]] {
         core_port $name $layer [incr index] $x1 $y1 $x2 $y2
