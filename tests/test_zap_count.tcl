@@ -146,7 +146,7 @@ proc zap_count {folder corner files current} {
         }
         set area [line_parameter $line area]
         set perimeter [line_parameter $line perim]
-        set spreading [expr {$spreading + [line_parameter $line rs_int] / $area}]
+        set spreading [expr {$spreading + double([line_parameter $line rs_int]) / $area}]
         set node [string tolower $diode]
         lappend lines "$diode $node 0 sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=$perimeter rs_int=0" \
             "I$node 0 $node $current"
@@ -227,12 +227,14 @@ set settings [dict create bench $bench temp [dict get $corner_settings temp] \
     vdd [dict get $corner_settings vdd] models [kit_models $corner_settings] folder $folder \
     swap [list [file join $root circuits core.spice] $core]]
 
-# Count a lower path of 100 p+ and 50 n+ cuts, 9.94 ohm at tt and 105 C by hand
+# Count a lower path of 100 p+ and 50 n+ cuts, 9.94 ohm at tt and 105 C by hand, and D3's and D4's
+# spreading of 1.5 and 0.9 ohm
 puts "case: count_known_path"
 if {[catch {
     set known [dict create name tt process tt temp 105]
     set count [zap_count $folder $known [dict replace $files zap_path \
-        [file join $root tests cases zap_path_known.spice]] 1.0]
+        [file join $root tests cases zap_path_known.spice] \
+        esd_network [file join $root tests cases zap_esd_network.spice]] 1.0]
     expect_value lower_ohm [dict get $count lower] 9.94 0.3
     expect_value spreading_ohm [dict get $count spreading] 2.4 0.01
 } message]} {
