@@ -101,6 +101,12 @@ meas tran inn_neg_n min v(xneg_n.inn)
 meas tran gate_neg_n max v(xneg_n.xclamp.gate)
 meas tran pad_neg_n min v(padn_neg_n)
 
+* read the kit diodes' breakdown at this corner, which the kit scales with the junction corner
+let bv_stack = -1
+let bv_sec_up = -1
+let bv_stack = @xpos_p.xcore.xesdp.xd1:ndiode[bv]
+let bv_sec_up = @xpos_p.xcore.xesdp.xdsec_up:pdiode[bv]
+
 * take the pair, reverse-diode, current and well figures of each zap against VSS, the ground
 set bench = hbm
 set zap_figures = ( )
@@ -112,6 +118,10 @@ end
 
 * check every measure and that the run reached its end
 let failed = 0
+if bv_stack <= 0 or bv_sec_up <= 0
+  echo "hbm: no diode breakdown read from the models"
+  let failed = failed + 1
+end
 let tend = time[length(time) - 1]
 if tend < 0.999u
   echo "hbm: transient stopped at $&tend"
@@ -161,6 +171,8 @@ if failed = 0
   * then every zap figure and the worst pair and reverse-diode figures of the four zaps
   let vpair_max_v = -1e30
   let vreverse_max_v = -1e30
+  let vreverse_max_pct = -1e30
+  let vstack_max_pct = -1e30
   foreach name $zap_figures
     let value = $name
     echo "$name = $&value"
@@ -174,9 +186,21 @@ if failed = 0
     if value > vreverse_max_v
       let vreverse_max_v = value
     end
+    let value = vreverse_{$zap}_pct
+    if value > vreverse_max_pct
+      let vreverse_max_pct = value
+    end
+    let value = vstack_{$zap}_pct
+    if value > vstack_max_pct
+      let vstack_max_pct = value
+    end
   end
   echo "vpair_max_v = $&vpair_max_v"
   echo "vreverse_max_v = $&vreverse_max_v"
+  echo "vreverse_max_pct = $&vreverse_max_pct"
+  echo "vstack_max_pct = $&vstack_max_pct"
+  echo "bv_stack_v = $&bv_stack"
+  echo "bv_sec_up_v = $&bv_sec_up"
 end
 
 * write the first 400 ns of both zaps on PADP for the datasheet

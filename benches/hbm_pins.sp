@@ -97,6 +97,12 @@ meas tran pad_neg_vdd min v(padp_neg_vdd)
 meas tran pad_pos_pad max v(padp_pos_pad)
 meas tran pad_neg_pad min v(padp_neg_pad)
 
+* read the kit diodes' breakdown at this corner, which the kit scales with the junction corner
+let bv_stack = -1
+let bv_sec_up = -1
+let bv_stack = @xpos_vdd.xcore.xesdp.xd1:ndiode[bv]
+let bv_sec_up = @xpos_vdd.xcore.xesdp.xdsec_up:pdiode[bv]
+
 * take the figures of each zap against the part's own VSS
 set bench = hbm_pins
 set zap_figures = ( )
@@ -119,6 +125,10 @@ end
 
 * check every measure and that the run reached its end
 let failed = 0
+if bv_stack <= 0 or bv_sec_up <= 0
+  echo "hbm_pins: no diode breakdown read from the models"
+  let failed = failed + 1
+end
 let tend = time[length(time) - 1]
 if tend < 0.999u
   echo "hbm_pins: transient stopped at $&tend"
@@ -150,6 +160,8 @@ end
 if failed = 0
   let vpair_max_v = -1e30
   let vreverse_max_v = -1e30
+  let vreverse_max_pct = -1e30
+  let vstack_max_pct = -1e30
   foreach zap pos_vdd neg_vdd pos_pad neg_pad
     let value = pad_$zap
     echo "pad_{$zap}_v = $&value"
@@ -167,6 +179,14 @@ if failed = 0
     if value > vreverse_max_v
       let vreverse_max_v = value
     end
+    let value = vreverse_{$zap}_pct
+    if value > vreverse_max_pct
+      let vreverse_max_pct = value
+    end
+    let value = vstack_{$zap}_pct
+    if value > vstack_max_pct
+      let vstack_max_pct = value
+    end
   end
   foreach name $zap_figures
     let value = $name
@@ -174,6 +194,10 @@ if failed = 0
   end
   echo "vpair_max_v = $&vpair_max_v"
   echo "vreverse_max_v = $&vreverse_max_v"
+  echo "vreverse_max_pct = $&vreverse_max_pct"
+  echo "vstack_max_pct = $&vstack_max_pct"
+  echo "bv_stack_v = $&bv_stack"
+  echo "bv_sec_up_v = $&bv_sec_up"
 end
 .endc
 

@@ -1,9 +1,10 @@
 *ng_script
 * Zap figures of one despadrx instance
 
-* The deck sets zap, dut, bench and the vector vss_part (the part's own VSS, 0 where VSS is the
-* ground), saves what is read here, and prints the figures named in zap_figures. Voltages are
-* taken at the core's ports.
+* The deck sets zap, dut, bench and the vectors vss_part (the part's own VSS, 0 where VSS is the
+* ground), bv_stack and bv_sec_up (the breakdown of the pw2nd and pd2nw diodes at this corner),
+* saves what is read here, and prints the figures named in zap_figures. Voltages are taken at
+* the core's ports.
 
 * A let that fails keeps the old value, so each waveform is set to 1e30 before it is taken.
 * A waveform that can't be taken then gives 1e30 or -1e30 to every figure made from it,
@@ -21,8 +22,11 @@ if vss_length ne 1
 end
 
 * collect this zap's figure names
-foreach part vgs vgd vgb vpair vrev_stack vrev_sec vreverse vss_sec_min vss_sec_max
+foreach part vgs vgd vgb vpair vrev_stack vrev_sec vreverse vrev_stacks vss_sec_min vss_sec_max
   set zap_figures = ( $zap_figures {$part}_{$zap}_v )
+end
+foreach part vreverse vstack
+  set zap_figures = ( $zap_figures {$part}_{$zap}_pct )
 end
 foreach side p n
   set zap_figures = ( $zap_figures mdn{$side}_min_{$zap}_v mdn{$side}_max_{$zap}_v )
@@ -96,18 +100,25 @@ foreach side p n
 end
 
 * and the secondary pair's, VSS_SEC to the gate and the gate to VDD_SEC
-let vrev_sec = -1e30
+let vrev_sec_dn = -1e30
+let vrev_sec_up = -1e30
 foreach side p n
   let wave_dn = 1e30
   let wave_up = 1e30
   let wave_dn = v({$dut}.in{$side}) - v({$dut}.vss_sec)
   let wave_up = v({$dut}.vdd_sec) - v({$dut}.in{$side})
-  foreach diode dn up
-    let other = vecmax(wave_{$diode})
-    if other > vrev_sec
-      let vrev_sec = other
-    end
+  let other = vecmax(wave_dn)
+  if other > vrev_sec_dn
+    let vrev_sec_dn = other
   end
+  let other = vecmax(wave_up)
+  if other > vrev_sec_up
+    let vrev_sec_up = other
+  end
+end
+let vrev_sec = vrev_sec_dn
+if vrev_sec_up > vrev_sec
+  let vrev_sec = vrev_sec_up
 end
 let vreverse = vrev_stack
 if vrev_sec > vreverse
@@ -116,9 +127,39 @@ end
 if vrev_stack > 1e29
   set worst_diode = unknown
 end
+
+* set each diode's reverse voltage against its own breakdown at this corner
+let vreverse_pct = 100 * vrev_stack / bv_stack
+let other = 100 * vrev_sec_dn / bv_stack
+if other > vreverse_pct
+  let vreverse_pct = other
+end
+let other = 100 * vrev_sec_up / bv_sec_up
+if other > vreverse_pct
+  let vreverse_pct = other
+end
+
+* take each stack's reverse voltage, rail port to pad, against twice a diode's breakdown
+let vrev_stacks = -1e30
+foreach side p n
+  let wave_upper = 1e30
+  let wave_lower = 1e30
+  let wave_upper = v({$dut}.vdd_stack_{$side}) - v({$dut}.pad{$side}_core)
+  let wave_lower = v({$dut}.pad{$side}_core) - v({$dut}.vss_stack_{$side})
+  foreach stack upper lower
+    let other = vecmax(wave_{$stack})
+    if other > vrev_stacks
+      let vrev_stacks = other
+    end
+  end
+end
+let vstack_pct = 100 * vrev_stacks / (2 * bv_stack)
 let vrev_stack_{$zap}_v = vrev_stack
 let vrev_sec_{$zap}_v = vrev_sec
 let vreverse_{$zap}_v = vreverse
+let vrev_stacks_{$zap}_v = vrev_stacks
+let vreverse_{$zap}_pct = vreverse_pct
+let vstack_{$zap}_pct = vstack_pct
 echo "$bench: zap $zap, worst stack diode $worst_diode"
 
 * take the ESD half's substrate and both lower mid nodes
