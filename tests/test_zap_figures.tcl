@@ -11,7 +11,11 @@ set folder [scratch_folder zap_figures_test]
 # Worked answers of the case deck's strong and weak sides
 set known [dict create \
     vgs_v 2.8 vgd_v 4.1 vgb_v 3.2 vpair_v 4.1 \
-    vrev_stack_v 12 vrev_sec_v 3.1 vreverse_v 12 vss_sec_min_v -2.0 vss_sec_max_v 0.1]
+    vrev_stack_v 12 vrev_sec_v 3.1 vreverse_v 12 vrev_stacks_v 19.5 vss_sec_min_v -2.0 vss_sec_max_v 0.1]
+
+# The secondary up diode's 2.6 V against its made-up 2 V breakdown tops the stack diodes' 12 V
+# against 10 V, and the strong side's lower stack takes 19.5 V against twice 10 V.
+set known_pct [dict create vreverse_pct 130 vstack_pct 97.5]
 set strong_mdn [dict create min_v -4.5 max_v 8]
 set weak_mdn [dict create min_v -0.3 max_v 0.2]
 set wells [dict create d1_pw 3 d12_dn -5 d3_pw 0.5 d3_dn -0.1 d4_dn 40]
@@ -21,6 +25,9 @@ set figures_against_vss {vgb_v vpair_v vss_sec_min_v vss_sec_max_v mdnp_min_v md
 proc expect_part {figures zap strong weak well_scales current} {
     foreach {name value} $::known {
         expect $figures [string map [list _v _${zap}_v] $name] $value 1e-3
+    }
+    foreach {name value} $::known_pct {
+        expect $figures [string map [list _pct _${zap}_pct] $name] $value 1e-2
     }
     foreach {side mdn} [list p $strong n $weak] {
         foreach {name value} $mdn {
@@ -98,8 +105,8 @@ if {[catch {
 puts "case: part_missing"
 if {[catch {
     set names [lsearch -all -inline -regexp [dict keys $figures] {_missing_}]
-    if {[llength $names] != 24} {
-        error "[llength $names] figures of the missing part, expected 24"
+    if {[llength $names] != 27} {
+        error "[llength $names] figures of the missing part, expected 27"
     }
     foreach name $names {
         if {abs([figure $figures $name]) <= 1e29} {
@@ -153,6 +160,28 @@ foreach {bench first zap anchor} [list \
             error "no failure line for vpair_${first}_v"
         }
         puts "  no zap figure printed, vpair_${first}_v named as failed"
+    } message]} {
+        report $case $message
+    } else {
+        report $case ""
+    }
+}
+
+# Read the breakdown from a diode that is not there, which must void the run
+foreach {bench first} {hbm pos_p hbm_pins pos_vdd} {
+    set case ${bench}_breakdown_missing
+    puts "case: $case"
+    if {[catch {
+        dict set settings bench [file join $root benches $bench.sp]
+        dict set settings replace [list "x${first}.xcore.xesdp.xd1:ndiode\[bv\]" "x${first}.xcore.xesdp.xmissing:ndiode\[bv\]"]
+        lassign [run_bench $settings $case {}] code figures_run supply run_output
+        if {[dict exists $figures_run vreverse_max_pct] || [dict exists $figures_run vstack_max_pct]} {
+            error "printed the reverse figures"
+        }
+        if {![regexp -line "^$bench: no diode breakdown read from the models" $run_output]} {
+            error "no line naming the missing breakdown"
+        }
+        puts "  no reverse figure printed, the missing breakdown named"
     } message]} {
         report $case $message
     } else {

@@ -4,7 +4,8 @@
 * against its own VSS. One side of a part is strong and the other weak, and part b swaps
 * them, so every worst is taken once from each side. The strong side's stack rails would
 * put 13 V on a weak side's D2 (24 - 11 V) and 12.7 V on its D3 (-0.3 + 13 V), so a figure
-* taken against the other network's rail tops the worked 12 V. The worked answers are in
+* taken against the other network's rail tops the worked 12 V, and 23 V across the weak
+* side's upper stack, above the worked 19.5 V. The worked answers are in
 * tests/test_zap_figures.tcl.
 
 * one pad network and its gate
@@ -93,7 +94,9 @@ tran 0.1n 40n
 set bench = zap_figures_case
 set zap_figures = ( )
 
-* both parts
+* both parts, with made-up breakdowns so that the secondary up diode's own one sets the worst
+let bv_stack = 10
+let bv_sec_up = 2
 let vss_part = 0
 set zap = a
 set dut = xa
