@@ -58,7 +58,7 @@ First review
    * - R9
      - medium
      - ss_hot and ss_cold, mission mode. The stack mid nodes float. At 105 C well leakage pulls MUP to just below the pad and forward-biases D1, and below about 50 C the junction currents are under ngspice's gmin. With its deep n-well on VDD, D4 is also an NPN whose emitter is the pad.
-     - Weak long-channel bleeders hold MUP near VDD and MDN near VSS. D4's deep n-well is tied to MDN.
+     - Weak bleeders hold MUP near VDD and MDN near VSS, long-channel MOS devices at first and res_high_po resistors since the zap count showed the MOS drain junctions carrying zap current around the stacks (M1). D4's deep n-well is tied to MDN.
      - cpad and leak benches print the DC levels of MUP and MDN at every corner; rows pad_cap_p, pad_cap_n, leak_pad_p, leak_pad_n
    * - R10
      - medium
