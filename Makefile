@@ -23,11 +23,13 @@ sim: extracted
 # drawn core
 layout: build/layout/core.gds
 
+# Magic exits 0 when the script stops on an error, so the old GDS is removed first
 build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
 	  || { cat build/layout/core.log; exit 1; }
-	test -s $@
+	test -s $@ || { cat build/layout/core.log; exit 1; }
 
 # picture of the drawn core, committed as doc/core_layout.png
 picture: build/layout/core.gds
