@@ -25,15 +25,27 @@ namespace eval esd_network {
     variable split 0.85
 
     # Size the zap-path metal
-    # Every strip and bus is met1 over met2 tied by via1. A strip of a fifth of
-    # the 1.33 A needs 1.52 um at 24.3 MA/cm2 and a bus of all of it 7.6 um.
-    # Strip widths follow the current left along the strip, so the anode and
-    # cathode strips of one pitch share its 2.12 um of metal.
-    variable strip_full 1.52
-    variable strip_least 0.23
+    # The licons set the split, so every bar carries a sixth of the 1.33 A
+    # and every finger a fifth. Each strip is eight pieces, each as wide as
+    # its current at its bus end needs at 22 MA/cm2.
+    # met1 takes the current from the mcons and hands it to met2 slowly, so
+    # on stacked met1 and met2 it keeps about 63 % of it along the whole
+    # strip, even with a via1 row every 0.32 um. On D1 and D4 a strip
+    # therefore carries its current on met3 alone, over met1 and met2 islands
+    # that only lift it from the mcons. The anode strips of D2 and D3 lie
+    # under the rail plates and stay met1 over met2, sized for met1's share,
+    # and the rails beside them narrow where they widen.
+    variable zap 1.33
+    variable density 0.22
+    variable met1_share 0.63
+    variable gap 0.14
+    variable gap_met3 0.3
+    variable least 0.34
     variable rail_width 0.59
     variable pieces 8
-    variable bus_full 7.6
+    variable island 0.95
+    variable trunk 7.6
+    variable bus_full 8.1
     variable bus_least 1.0
 
     # Fill a rectangle given by two corners
@@ -42,8 +54,10 @@ namespace eval esd_network {
         paint $layer
     }
 
-    # Paint met1 over met2 with via1 between, inset from the ends by gap
-    proc stacked {x1 y1 x2 y2 {gap 0.1}} {
+    # Paint met1 over met2 with via1 between, and met3 with via2 on top when asked
+    # The vias are inset from the ends by gap. via2 keeps 0.06 um from the
+    # sides, so that the via2 of two blocks side by side stays 0.2 um apart.
+    proc stacked {x1 y1 x2 y2 {gap 0.1} {layers 2}} {
         rect metal1 $x1 $y1 $x2 $y2
         rect metal2 $x1 $y1 $x2 $y2
         set x_low [+ [min $x1 $x2] 0.03]
@@ -53,6 +67,12 @@ namespace eval esd_network {
         if {$x_high - $x_low >= 0.26 && $y_high - $y_low >= 0.26} {
             rect via1 $x_low $y_low $x_high $y_high
         }
+        if {$layers == 3} {
+            rect metal3 $x1 $y1 $x2 $y2
+            if {$x_high - $x_low >= 0.34 && $y_high - $y_low >= 0.28} {
+                rect via2 [+ $x_low 0.03] $y_low [- $x_high 0.03] $y_high
+            }
+        }
     }
 
     # Round a width up to 10 nm
@@ -60,61 +80,205 @@ namespace eval esd_network {
         return [/ [ceil [- [* $value 100.0] 1e-6]] 100.0]
     }
 
-    # Draw one strip over a finger or bar as eight pieces and an exit
-    # The strip runs from the far end of its diffusion (y = centre - side *
-    # half) to the bus edge at reach. Each piece is as wide as the current it
-    # carries at its bus end, share of strip_full. Bars and fingers break at
-    # the same heights, so that the anode and cathode strips of one pitch add
-    # up to little more than strip_full and keep about 0.33 um apart, which
-    # holds their coupling on the pad down. Each strip widens 75 nm past the
-    # break, so that the corners of a strip that widens and a neighbour that
-    # narrows there stay 0.15 um apart.
-    proc strip {x centre half side reach share contact} {
-        variable strip_full
-        variable strip_least
+    # Give the width that carries a current at the design density
+    proc width_for {current kind} {
+        variable density
+        variable met1_share
+        if {$kind eq "met3"} {
+            return [/ $current [* 0.845 $density]]
+        }
+        return [/ [* $current $met1_share] [* 0.36 $density]]
+    }
+
+    # List a strip's pieces as {from to width}, from its far end to its bus end
+    # The strip runs from y = centre - side * half to centre + side * half.
+    # Bars and fingers break at the same heights, and each strip breaks
+    # 75 nm past the mark, so that the corners of a strip that widens and a
+    # neighbour that narrows there stay 0.15 um apart.
+    proc profile {centre half side share kind} {
+        variable zap
         variable finger_half
         variable pieces
+        variable least
         set marks [list [- $half]]
         for {set piece 1} {$piece < $pieces} {incr piece} {
             lappend marks [+ [* $finger_half [- [/ [* 2.0 $piece] $pieces] 1]] 0.075]
         }
         lappend marks $half
+        set result {}
         for {set piece 1} {$piece <= $pieces} {incr piece} {
             set from [+ $centre [* $side [lindex $marks [- $piece 1]]]]
             set to [+ $centre [* $side [lindex $marks $piece]]]
             set carried [min 1.0 [/ [+ [lindex $marks $piece] $half] [* 2.0 $half]]]
-            set w [wide [max $strip_least [* $strip_full $share $carried]]]
-            stacked [- $x [/ $w 2]] $from [+ $x [/ $w 2]] $to
-            set mcon_half [/ [min [- $w 0.06] $contact] 2]
-            set end [- $half 0.06]
+            set w [wide [max $least [width_for [* $zap $share $carried] $kind]]]
+            lappend result [list $from $to $w]
+        }
+        return $result
+    }
+
+    # Give the narrowest piece that overlaps a span of y
+    proc narrowest {pieces low high} {
+        set w {}
+        foreach piece $pieces {
+            lassign $piece from to width
+            if {[min $from $to] < $high - 1e-6 && [max $from $to] > $low + 1e-6} {
+                set w [expr {$w eq "" ? $width : min($w, $width)}]
+            }
+        }
+        return $w
+    }
+
+    # Draw rows of via1 or via2 along a strip from low to high
+    # Each row is a separate cut area one cut high, so that the rows keep
+    # their pitch across the piece breaks, and each is as wide as the
+    # narrowest piece under it allows.
+    proc via_rows {layer x low high pieces} {
+        lassign [dict get {via1 {0.26 0.32 0.03} via2 {0.28 0.40 0.03}} $layer] row pitch inset
+        set count [int [floor [/ [+ [- $high $low] [- $pitch $row]] $pitch]]]
+        set first [- [/ [+ $low $high] 2] [/ [- [* $count $pitch] [- $pitch $row]] 2]]
+        for {set k 0} {$k < $count} {incr k} {
+            set bottom [+ $first [* $k $pitch]]
+            set w [narrowest $pieces $bottom [+ $bottom $row]]
+            if {$w eq ""} {
+                continue
+            }
+            set w [- $w [* 2 $inset]]
+            if {$w < $row - 1e-6} {
+                continue
+            }
+            rect $layer [- $x [/ $w 2]] $bottom [+ $x [/ $w 2]] [+ $bottom $row]
+        }
+    }
+
+    # Draw one strip over a finger or bar from its profile and its exit to reach
+    # A stacked strip is met1 over met2 with via1 rows along its length. A
+    # met3 strip sits over met1 and met2 islands, 0.95 um long and 0.14 um
+    # apart, each with three mcon rows, two via1 rows and two via2 rows, so
+    # that no island carries current along the strip. The mcons run 0.03 um
+    # from the island ends, so that the li bridges little more than one mcon
+    # space at each gap. An island is at most 0.74 um wide, which holds two
+    # via2 columns and keeps its coupling to the other terminal's strips low.
+    proc strip {x centre half side reach share contact kind} {
+        variable finger_half
+        variable island
+        variable gap
+        set pieces [profile $centre $half $side $share $kind]
+        set end [- $half 0.06]
+        set w [lindex $pieces end 2]
+        set near [+ $centre [* $side $half]]
+        set exit [list $near $reach $w]
+        if {$kind eq "met3"} {
+            foreach piece [concat $pieces [list $exit]] {
+                lassign $piece from to width
+                rect metal3 [- $x [/ $width 2]] $from [+ $x [/ $width 2]] $to
+            }
+            set count [int [ceil [/ [- [* 2 $half] 0.3] [+ $island $gap]]]]
+            set first [- $centre [/ [- [* $count [+ $island $gap]] $gap] 2]]
+            for {set k 0} {$k < $count} {incr k} {
+                set low [+ $first [* $k [+ $island $gap]]]
+                set high [+ $low $island]
+                set width [min 0.74 [narrowest $pieces $low $high]]
+                rect metal1 [- $x [/ $width 2]] $low [+ $x [/ $width 2]] $high
+                rect metal2 [- $x [/ $width 2]] $low [+ $x [/ $width 2]] $high
+                set cut [/ [min [- $width 0.12] $contact] 2]
+                rect mcon [- $x $cut] [max [+ $low 0.03] [- $centre $end]] \
+                    [+ $x $cut] [min [- $high 0.03] [+ $centre $end]]
+                set box [list [list $low $high $width]]
+                via_rows via1 $x [+ $low 0.03] [- $high 0.03] $box
+                via_rows via2 $x [+ $low 0.03] [- $high 0.03] $box
+            }
+            return
+        }
+        foreach piece [concat $pieces [list $exit]] {
+            lassign $piece from to width
+            rect metal1 [- $x [/ $width 2]] $from [+ $x [/ $width 2]] $to
+            rect metal2 [- $x [/ $width 2]] $from [+ $x [/ $width 2]] $to
+        }
+        set outer [+ $centre [* -1 $side $half]]
+        via_rows via1 $x [+ [min $outer $reach] 0.03] [- [max $outer $reach] 0.03] \
+            [concat $pieces [list $exit]]
+        foreach piece $pieces {
+            lassign $piece from to width
+            set cut [/ [min [- $width 0.06] $contact] 2]
             set low [max [- $centre $end] [+ [min $from $to] 0.1]]
             set high [min [+ $centre $end] [- [max $from $to] 0.1]]
-            rect mcon [- $x $mcon_half] $low [+ $x $mcon_half] $high
+            rect mcon [- $x $cut] $low [+ $x $cut] $high
         }
-        set w [wide [* $strip_full $share]]
-        set near [+ $centre [* $side $half]]
-        stacked [- $x [/ $w 2]] $near [+ $x [/ $w 2]] $reach
     }
 
     # Draw a strip that takes its terminal straight up to met3 through via2
-    proc rail_strip {x centre half contact} {
+    # Beside strips of the given profile it narrows to keep gap from them,
+    # and it stays narrow 0.15 um into the neighbour's narrower piece.
+    proc rail_strip {x centre half contact neighbours} {
         variable rail_width
-        set w $rail_width
+        variable pitch
+        variable gap
+        variable least
+        set spans {}
+        set count [llength $neighbours]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $neighbours $i] from to w
+            set low [min $from $to]
+            set high [max $from $to]
+            foreach j [list [- $i 1] [+ $i 1]] {
+                if {$j < 0 || $j >= $count} {
+                    continue
+                }
+                lassign [lindex $neighbours $j] other_from other_to other_w
+                if {$other_w >= $w} {
+                    continue
+                }
+                if {[min $other_from $other_to] >= $high - 1e-6} {
+                    set high [+ $high 0.15]
+                } else {
+                    set low [- $low 0.15]
+                }
+            }
+            set width [min $rail_width [- $pitch [* 2 $gap] $w]]
+            if {$width < $least - 1e-6} {
+                error "a rail strip at x = $x would be [format %.3f $width] um wide"
+            }
+            lappend spans [list [max $low [- $centre $half]] [min $high [+ $centre $half]] \
+                [/ [floor [+ [* $width 100.0] 1e-6]] 100.0]]
+        }
+
+        # Take the narrowest rail where spans overlap
+        set cuts [lsort -real -unique [concat {*}[lmap span $spans {lrange $span 0 1}]]]
+        set pieces {}
+        foreach low [lrange $cuts 0 end-1] high [lrange $cuts 1 end] {
+            set w [narrowest $spans $low $high]
+            if {[llength $pieces] && [lindex $pieces end 2] == $w} {
+                lset pieces end 1 $high
+            } else {
+                lappend pieces [list $low $high $w]
+            }
+        }
         set end [- $half 0.06]
-        rect metal1 [- $x [/ $w 2]] [- $centre $half] [+ $x [/ $w 2]] [+ $centre $half]
-        rect metal2 [- $x [/ $w 2]] [- $centre $half] [+ $x [/ $w 2]] [+ $centre $half]
-        rect mcon [- $x [/ [min [- $w 0.06] $contact] 2]] [- $centre $end] \
-            [+ $x [/ [min [- $w 0.06] $contact] 2]] [+ $centre $end]
-        rect via1 [- $x [/ $w 2] -0.03] [- $centre $end] [+ $x [/ $w 2] -0.03] [+ $centre $end]
-        rect via2 [- $x [/ $w 2] -0.03] [- $centre $end] [+ $x [/ $w 2] -0.03] [+ $centre $end]
+        foreach piece $pieces {
+            lassign $piece low high w
+            rect metal1 [- $x [/ $w 2]] $low [+ $x [/ $w 2]] $high
+            rect metal2 [- $x [/ $w 2]] $low [+ $x [/ $w 2]] $high
+            set inner_low [max [+ $low 0.1] [- $centre $end]]
+            set inner_high [min [- $high 0.1] [+ $centre $end]]
+            if {$inner_high - $inner_low < 0.28} {
+                continue
+            }
+            set cut [/ [min [- $w 0.06] $contact] 2]
+            rect mcon [- $x $cut] $inner_low [+ $x $cut] $inner_high
+            foreach layer {via1 via2} {
+                rect $layer [- $x [/ $w 2] -0.03] $inner_low [+ $x [/ $w 2] -0.03] $inner_high
+            }
+        }
     }
 
     # Draw a stack diode centred on (x, y) with its strips
     # anode and cathode are each 1 (strips run north to the bus edge at their
     # reach), -1 (south) or 0 (via2 to a met3 plate that the caller draws).
     # columns is 1 for a 0.5 um finger with one licon column, 2 for the full
-    # finger. The bars stay put, so both kinds sit in the same p-well.
-    proc stack_diode {x y columns anode anode_reach cathode cathode_reach} {
+    # finger. The bars stay put, so both kinds sit in the same p-well. kind
+    # is met3 or stacked, the strips' metal.
+    proc stack_diode {x y columns anode anode_reach cathode cathode_reach kind} {
+        variable gap_met3
         variable pitch
         variable finger_half
         variable bar_width
@@ -123,12 +287,34 @@ namespace eval esd_network {
         variable pwell_y
 
         rect pwell [- $x $pwell_x] [- $y $pwell_y] [+ $x $pwell_x] [+ $y $pwell_y]
+        set bar_share [/ 1.0 6]
+        set finger_share [/ 1.0 5]
+
+        # Check that met3 strips beside each other keep their spacing
+        if {$kind eq "met3"} {
+            set bars [profile $y $bar_half $anode $bar_share $kind]
+            foreach piece [profile $y $finger_half $cathode $finger_share $kind] {
+                lassign $piece from to w
+                foreach other $bars {
+                    lassign $other other_from other_to other_w
+                    if {[min $from $to] < [max $other_from $other_to] - 1e-6
+                            && [max $from $to] > [min $other_from $other_to] + 1e-6
+                            && ($w + $other_w) / 2 + $gap_met3 > $pitch / 2 + 1e-6} {
+                        error "met3 strips of [format %.2f $w] and [format %.2f $other_w] um\
+                            come closer than $gap_met3 um at x = $x"
+                    }
+                }
+            }
+        }
 
         # Draw the n+ fingers with their contacts
         # The li runs 0.085 um past the licon rows, the li rule in one direction.
+        # It is 0.53 um wide on a one-column finger too, so that the current
+        # between its licons and mcons, which sit on different pitches,
+        # spreads, and so that its wider islands hold two mcon columns.
         set half [expr {$columns == 1 ? 0.25 : 0.295}]
         set contact [expr {$columns == 1 ? 0.17 : 0.51}]
-        set li [expr {$columns == 1 ? 0.25 : 0.53}]
+        set li 0.53
         foreach k {-2 -1 0 1 2} {
             set center [+ $x [* $k $pitch]]
             rect ndiode [- $center $half] [- $y $finger_half] [+ $center $half] [+ $y $finger_half]
@@ -136,25 +322,25 @@ namespace eval esd_network {
             rect ndiodec [- $center [/ $contact 2]] [- $y $finger_half -0.06] \
                 [+ $center [/ $contact 2]] [+ $y $finger_half -0.06]
             if {$cathode == 0} {
-                rail_strip $center $y $finger_half [min $li 0.53]
+                rail_strip $center $y $finger_half $li \
+                    [profile $y $bar_half $anode $bar_share $kind]
             } else {
-                strip $center $y $finger_half $cathode $cathode_reach 1.0 [min $li 0.53]
+                strip $center $y $finger_half $cathode $cathode_reach $finger_share $li $kind
             }
         }
 
         # Draw the p+ bars with their contacts
-        # The outer bars face one finger and carry half the current of the others.
         foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
             set center [+ $x [* $k $pitch]]
             set half [/ $bar_width 2]
             rect psd [- $center $half] [- $y $bar_half] [+ $center $half] [+ $y $bar_half]
             rect locali [- $center 0.595] [- $y $bar_half -0.02] [+ $center 0.595] [+ $y $bar_half -0.02]
             rect psc [- $center 0.595] [- $y $bar_half -0.12] [+ $center 0.595] [+ $y $bar_half -0.12]
-            set share [expr {abs($k) > 2 ? 0.5 : 1.0}]
             if {$anode == 0} {
-                rail_strip $center $y [- $bar_half 0.02] 1.19
+                rail_strip $center $y [- $bar_half 0.02] 1.19 \
+                    [profile $y $finger_half $cathode $finger_share $kind]
             } else {
-                strip $center $y $bar_half $anode $anode_reach $share 1.19
+                strip $center $y $bar_half $anode $anode_reach $bar_share 1.19 $kind
             }
         }
     }
@@ -163,14 +349,14 @@ namespace eval esd_network {
     # The bus runs from start, where it carries the whole current, past the
     # strips to stop. It keeps its edge and grows towards grow (1 north, -1
     # south), and each strip takes its share off the current left.
-    proc bus {start stop edge grow strips shares} {
+    proc bus {start stop edge grow strips shares {layers 2}} {
         variable bus_full
         variable bus_least
         set left 1.0
         foreach from [concat $start $strips] to [concat $strips $stop] share [concat 0 $shares] {
             set left [- $left $share]
             set far [+ $edge [* $grow [max $bus_least [* $bus_full $left]]]]
-            stacked $from $edge $to $far
+            stacked $from $edge $to $far 0.1 $layers
         }
     }
 
@@ -203,11 +389,12 @@ namespace eval esd_network {
         variable pwell_y
         variable ring
         variable split
+        variable trunk
         variable bus_full
 
         # Keep the places that the core needs
         foreach name {x1 x2 x3 x4 y1 y4 pad_low pad_high mup_edge mdn_edge mdn_middle
-                in_y vdd_sec_x vss_sec_x} {
+                in_y vdd_sec_x vss_sec_x vdd_west vdd_east} {
             variable $name
         }
 
@@ -230,8 +417,8 @@ namespace eval esd_network {
         set y4 [+ $mdn_edge 0.5 $pwell_y]
         set y1 [+ $y4 [* 2 $deep_y] 6.3]
         set mup_edge [+ $y1 $pwell_y 0.5]
-        set pad_low [- [+ $y4 [/ [- $y1 $y4] 2]] [/ $bus_full 2]]
-        set pad_high [+ $pad_low $bus_full]
+        set pad_low [- [+ $y4 [/ [- $y1 $y4] 2]] [/ $trunk 2]]
+        set pad_high [+ $pad_low $trunk]
         set pad_east [+ $x1 $pwell_x 0.04]
 
         # Isolate the substrate
@@ -256,33 +443,40 @@ namespace eval esd_network {
 
         # Draw the four stack diodes
         # D1 hands the pad to MUP, D2 MUP to VDD, D3 VSS to MDN and D4 MDN to
-        # the pad. Both diodes on the pad reach the pad bus between the rows,
-        # and the rail side of D2 and D3 rises straight to met3.
-        stack_diode $x1 $y1 1 -1 $pad_high 1 $mup_edge
-        stack_diode $x2 $y1 2 1 $mup_edge 0 0
-        stack_diode $x3 $y4 2 0 0 -1 $mdn_edge
-        stack_diode $x4 $y4 1 -1 $mdn_edge 1 $pad_low
+        # the pad. Both diodes on the pad reach the pad bus between the rows.
+        # The cathodes of D2 and D3 rise straight to met3, D2's to the VDD
+        # plate and D3's to the MDN plate, and D3's anodes run south to VSS.
+        stack_diode $x1 $y1 1 -1 $pad_high 1 $mup_edge met3
+        stack_diode $x2 $y1 2 1 $mup_edge 0 0 stacked
+        stack_diode $x3 $y4 2 -1 $mdn_edge 0 0 stacked
+        stack_diode $x4 $y4 1 -1 $mdn_edge 1 $pad_low met3
 
         # List the strip positions of each diode from west to east
         foreach {name x} [list 1 $x1 2 $x2 3 $x3 4 $x4] {
             set bars$name [lmap k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {+ $x [* $k $pitch]}]
             set fingers$name [lmap k {-2 -1 0 1 2} {+ $x [* $k $pitch]}]
         }
-        set bar_shares {0.1 0.2 0.2 0.2 0.2 0.1}
-        set finger_shares {0.2 0.2 0.2 0.2 0.2}
+        set bar_shares [lrepeat 6 [/ 1.0 6]]
+        set finger_shares [lrepeat 5 0.2]
 
         # Run the pad bus between the rows, west edge to the D1 and D4 strips
-        stacked 0 $pad_low $pad_east $pad_high
+        stacked 0 $pad_low $pad_east $pad_high 0.1 3
 
         # Run the MUP bus from the D1 cathodes to the D2 anodes
         set mup_middle [/ [+ [lindex $fingers1 end] [lindex $bars2 0]] 2]
-        bus $mup_middle [- $x1 5.6] $mup_edge 1 [lreverse $fingers1] $finger_shares
-        bus $mup_middle [+ $x2 6.8] $mup_edge 1 $bars2 $bar_shares
+        bus $mup_middle [- $x1 5.6] $mup_edge 1 [lreverse $fingers1] $finger_shares 3
+        bus $mup_middle [+ $x2 6.8] $mup_edge 1 $bars2 $bar_shares 3
 
-        # Run the MDN bus from the D3 cathodes to the D4 anodes
+        # Collect MDN on met3 over D3 and bring it west to the D4 anodes
+        # The plate turns south in the gap between D4 and D3, 0.4 um clear of
+        # D4's strips, and the block under D4 carries it on met1, met2 and met3.
         set mdn_middle [/ [+ [lindex $bars4 end] [lindex $fingers3 0]] 2]
-        bus $mdn_middle [- $x4 6.8] $mdn_edge -1 [lreverse $bars4] $bar_shares
-        bus $mdn_middle [+ $x3 5.6] $mdn_edge -1 $fingers3 $finger_shares
+        set mdn_turn [+ $x4 $pwell_x 0.24]
+        set vss_west [- $x3 6.8]
+        set mdn_east [- $vss_west 0.42]
+        rect metal3 $mdn_turn [- $y4 $pwell_y] [+ $x3 6.8] [+ $y4 $pwell_y]
+        rect metal3 $mdn_turn 0 $mdn_east [+ $y4 $pwell_y]
+        stacked [- $x4 6.8] 0 $mdn_east $mdn_edge 0.1 3
 
         # Tie the D1 and D2 deep n-well to MUP and the D4 one to MDN
         # Each ring's li runs 0.03 um outside its deep n-well, under the bus.
@@ -292,23 +486,26 @@ namespace eval esd_network {
         rect mcon [- $x4 6.5] [- $mdn_ring 0.085] [+ $x4 6.5] [+ $mdn_ring 0.085]
 
         # Collect VDD on met3 over D2 and take it down the cell on met4
-        # The met4 route keeps clear of the pad bus and of D4.
-        set vdd_west [- $x2 4.0]
-        set vdd_east [+ $x2 4.0]
+        # The met4 route keeps 0.3 um clear of R_S's pad head and runs 12.9 um
+        # wide over the MDN plate, whose load on the pad is small.
+        set vdd_west [+ $pad_east 2.7]
+        set vdd_east [+ $x2 8.0]
         set plate_high [+ $y1 $pwell_y]
         rect metal3 [- $x2 6.8] [- $y1 $pwell_y] [+ $x2 6.8] $plate_high
         rect metal4 $vdd_west 0 $vdd_east $plate_high
-        rect via3 [+ $vdd_west 0.1] [- $y1 $pwell_y -0.1] [- $vdd_east 0.1] [- $plate_high 0.1]
+        rect via3 [- $x2 6.7] [- $y1 $pwell_y -0.1] [+ $x2 6.7] [- $plate_high 0.1]
 
-        # Collect VSS on met3 over D3 and run it to the south edge
-        rect metal3 [- $x3 6.8] 0 [+ $x3 6.8] [+ $y4 $pwell_y]
+        # Collect VSS under D3 and take it to the south edge on met3
+        # met3 stays 0.5 um clear of the MDN plate.
+        stacked $vss_west 0 [+ $x3 6.8] $mdn_edge 0.1 3
 
-        # Tie the D3 deep n-well to VDD at its west side
-        # The met3 island stays 0.7 um clear of the VSS plate.
-        set d3_ring [- $x3 $deep_x 0.03]
-        stack_to_met3 [- $d3_ring 0.25] [- $y4 3.0] [+ $d3_ring 0.25] [+ $y4 3.0]
-        rect mcon [- $d3_ring 0.085] [- $y4 2.9] [+ $d3_ring 0.085] [+ $y4 2.9]
-        rect via3 [- $d3_ring 0.2] [- $y4 2.9] [+ $d3_ring 0.2] [+ $y4 2.9]
+        # Tie the D3 deep n-well to VDD on its north side, under the met4 route
+        set d3_ring [+ $y4 $deep_y 0.03]
+        set tie_west [- $x3 $deep_x -0.5]
+        set tie_east [+ $tie_west 3.5]
+        stack_to_met3 $tie_west [- $d3_ring 0.25] $tie_east [+ $d3_ring 0.25]
+        rect mcon [+ $tie_west 0.1] [- $d3_ring 0.085] [- $tie_east 0.1] [+ $d3_ring 0.085]
+        rect via3 [+ $tie_west 0.05] [- $d3_ring 0.2] [- $tie_east 0.05] [+ $d3_ring 0.2]
 
         # Place R_S along x between the rows and chain its segments
         set segment 16.0
@@ -393,10 +590,13 @@ namespace eval esd_network {
         stacked [- $mup_x 0.4] $mup_edge [+ $mup_x 0.4] [+ $mup_line 0.4]
         rect metal1 $mup_x [- $mup_line 0.4] $west_head [+ $mup_line 0.4]
 
-        # Feed MDN to the lower bleeder's west bottom head from the east end of its bus
-        set mdn_x [+ $x3 5.55]
+        # Feed MDN to the lower bleeder's west bottom head from the east edge of its plate
+        set mdn_x [+ $x3 7.4]
         set mdn_line 1.8
-        rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [+ $mdn_x 0.25] [- $mdn_edge 0.5]
+        set feed_top [- $y4 2.0]
+        rect metal3 [+ $x3 6.5] [- $feed_top 0.6] [+ $mdn_x 0.25] $feed_top
+        rect via2 [- $mdn_x 0.22] [- $feed_top 0.55] [+ $mdn_x 0.22] [- $feed_top 0.05]
+        rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [+ $mdn_x 0.25] $feed_top
         rect metal2 [- $mdn_x 0.25] [- $mdn_line 0.4] [- $west_head 0.6] [+ $mdn_line 0.4]
         rect metal1 [- $west_head 1.3] [- $mdn_line 0.4] $west_head [+ $mdn_line 0.4]
         rect via1 [- $west_head 1.2] [- $mdn_line 0.3] [- $west_head 0.7] [+ $mdn_line 0.3]
@@ -411,7 +611,7 @@ namespace eval esd_network {
         # Label the ports in schematic order
         set index 0
         foreach {name layer x_low y_low x_high y_high} [list \
-                PAD metal2 0 $pad_low 1.0 $pad_high \
+                PAD metal3 0 $pad_low 1.0 $pad_high \
                 IN metal2 [- $width 1.0] [- $in_y 0.4] $width [+ $in_y 0.4] \
                 MUP metal2 [- $x1 5.6] $mup_edge [- $x1 4.6] [+ $mup_edge 1.0] \
                 MDN metal2 [- $mdn_middle 0.5] [- $mdn_edge $bus_full] [+ $mdn_middle 0.5] [- $mdn_edge $bus_full -1.0] \
@@ -745,8 +945,8 @@ proc draw_core {} {
     # meet only at the clamp in the top level.
     set vss_west [expr {$esd_network::x3 - 6.8}]
     set vss_east [expr {$esd_network::x3 + 6.8}]
-    set vdd_west [expr {$esd_network::x2 - 4.0}]
-    set vdd_east [expr {$esd_network::x2 + 4.0}]
+    set vdd_west $esd_network::vdd_west
+    set vdd_east $esd_network::vdd_east
     set vdd_sec_x $esd_network::vdd_sec_x
     core_rect metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north
     core_rect metal2 $esd_network::vss_sec_x $height [expr {$esd_network::vss_sec_x + 1.0}] $north
@@ -786,8 +986,8 @@ proc draw_core {} {
     set mdn_x [expr {$esd_network::mdn_middle - 0.5}]
     set index 0
     foreach {name layer x1 y1 x2 y2} [list \
-            PADP metal2 0 [expr {$north + $pad_low}] 1.0 [expr {$north + $pad_high}] \
-            PADN metal2 0 [expr {$height - $pad_high}] 1.0 [expr {$height - $pad_low}] \
+            PADP metal3 0 [expr {$north + $pad_low}] 1.0 [expr {$north + $pad_high}] \
+            PADN metal3 0 [expr {$height - $pad_high}] 1.0 [expr {$height - $pad_low}] \
             INP metal2 $jog [expr {$middle + 9.8}] [expr {$jog + 0.8}] [expr {$middle + 10.2}] \
             INN metal2 $jog [expr {$middle - 10.2}] [expr {$jog + 0.8}] [expr {$middle - 9.8}] \
             MUPP metal2 $mup_x [expr {$north + $mup_edge}] [expr {$mup_x + 1.0}] [expr {$north + $mup_edge + 1.0}] \
