@@ -110,7 +110,7 @@ layout/core.tcl draws the core in Magic (`make layout`, about 10 s) and writes b
 | D2, D3 | five 0.59 x 8.5 um n+ fingers with two licon columns each, 0.27 um from the same bars |
 | isolated p-wells | 13.53 x 9.18 um, one for each stack diode |
 | deep n-wells | one 29.97 x 11.24 um well for D1 and D2 on MUP, one 15.59 x 11.24 um well each for D3 (on its network's VDD_ESDP or VDD_ESDN) and D4 (on MDN) |
-| zap-path metal | met1 over met2 strips over every finger and bar, widening toward their bus as they collect current; 7.6 um buses for the pad (between the rows), MUP and MDN; VDD collected on met3 over D2 and carried on an 8 um met4 route to the network's own port, VSS on a 13.6 um met3 plate over D3 to its own port |
+| zap-path metal | a strip over every finger and bar in eight pieces, each as wide as the current it carries at 22 MA/cm2: met3 over met1 and met2 via islands on D1 and D4, met1 over met2 on the anodes of D2 and D3 beside cathode rails that narrow to 0.35 um; a 7.6 um pad trunk on met1, met2 and met3 between the rows; an 8.1 um MUP bus on the same three layers; MDN collected on met3 over D3 and carried west to an 8.1 um block under D4; VDD collected on met3 over D2 and carried on a 12.9 um met4 route to the network's own port; VSS collected on met1, met2 and met3 under D3 |
 | R_S | three 1 x 16 um res_generic_po segments in series, 2.4 kohm |
 | secondary pair | one 0.5 x 14 um finger each, its ring 0.34 um away and contacted on all four sides |
 | bleeders | five 0.35 x 14 um res_high_po segments in series each, MUP to VDD_SEC and MDN to VSS_SEC, east of the secondary pair, 74.5 kohm at tt with their heads (69 to 86 kohm over the corners) |
@@ -118,7 +118,7 @@ layout/core.tcl draws the core in Magic (`make layout`, about 10 s) and writes b
 | ESD half | under the kit's substrate-isolation marker up to the p+ ring, so its substrate is the net VSS_SEC, apart from the receiver's VSS |
 | first pair | 32/0.8 um a device, four 8 um fingers in two rows, A B B A over B A A B, one dummy at each row end, drains at the row ends and in the other row's middle |
 
-Every strip and bus of a zap path carries the 1.33 A peak of a 2 kV zap at no more than 25 MA/cm2: a strip that carries a fifth of it is 1.52 um wide at its bus, and a bus that carries all of it 7.6 um. Anode and cathode strips of one diode lie side by side and never over each other, and the strips of D1 and D4 are only as wide as the current left in them, to keep their coupling off the pad. The marker is no mask, so in silicon the ESD half and the receiver share one substrate. The p+ ring is the ESD half's substrate contact, and the top level joins VSS_SEC to the ESD ground through its metal.
+Every metal of a stack path carries the 1.33 A peak of a 2 kV zap at no more than 25 MA/cm2 in the count of `make zap` (22.3 MA/cm2 at most as drawn). The licons set the split, so each bar carries a sixth of its diode's current and each finger a fifth. met1 takes a strip's current from the mcons and hands it to met2 only slowly, so stacked met1 and met2 keep about 63 % of it on met1 along the whole strip, even with a via1 row every 0.32 um. The strips of D1 and D4 therefore carry their current on met3 alone, and the met1 and met2 under them are islands 0.95 um long that only lift it from the mcons. The anode strips of D2 and D3 lie under a met3 plate of the other terminal and are sized for met1's share. Anode and cathode strips of one diode lie side by side and never over each other, and the strips of D1 and D4 are only as wide as the current left in them, to keep their coupling off the pad. The marker is no mask, so in silicon the ESD half and the receiver share one substrate. The p+ ring is the ESD half's substrate contact, and the top level joins VSS_SEC to the ESD ground through its metal.
 
 | Deep n-well | Gap to the p+ ring |
 |---|---|
@@ -132,12 +132,12 @@ Each pad network's stacks have a pair of rail ports of their own, and the second
 
 | Core port | Metal | Carries |
 |---|---|---|
-| VDD_ESDP, VDD_ESDN | 8 um met4 | the network's D2 cathodes and its D3's deep n-well tie |
+| VDD_ESDP, VDD_ESDN | 12.9 um met4 | the network's D2 cathodes and its D3's deep n-well tie |
 | VSS_ESDP, VSS_ESDN | 13.6 um met3 | the network's D3 anodes |
 | VDD_SEC | 1 um met2 | both secondary p-diodes' n-well rings, the MUP bleeders and the n-well guard ring |
 | VSS_SEC | met1 on the p+ ring | both secondary n-diodes' rings, the MDN bleeders and the p+ guard ring |
 
-Each stack port and each pad port is labelled across the whole width of the metal that carries the zap current into it (the pad trunk's 7.6 um for PADP and PADN), so that a count taken from the labels sees no crowding at the port.
+Each stack port and each pad port is labelled across the whole width of the metal that carries the zap current into it (the pad trunk's 7.6 um of met3 for PADP and PADN), so that a count taken from the labels sees no crowding at the port. The pad ports are on met3, because a pin on met2 leaves most of the current on met2 at the pin's edge, 40.7 MA/cm2 in the count of the earlier drawing.
 
 Magic extracts no isolated-well or deep n-well junction and gives R_S's res_generic_po no capacitance, so esd_wells carries those junctions and R_S's poly capacitance beside the core, with the drawn sizes. The bleeders need no estimate there, because the kit's res_high_po model holds its own poly-to-substrate capacitance on its third terminal (VSS_SEC). The test drawn_wells measures the wells and R_S's bodies in the GDS, tells the bleeders' bodies apart by their p+ poly implant, and fails when esd_wells differs by more than 2 %.
 
