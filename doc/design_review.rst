@@ -148,3 +148,78 @@ The landed schematic was read device by device and run whole on a clean clone be
      - The decoder through the stock flow. Seven cells leave a core too small for the grid's strap pairs, so power-grid generation stops.
      - scripts/flow.tcl fixes the die at 50 x 50 um with the core on the site grid, and flow/mode_decoder.sdc times the paths with a virtual clock and input and output delays. The grid error was reproduced with the flow's own floorplan first (note "Power grid too wide for the decoder's core").
      - rows flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_violations
+
+Review of the drawn core
+------------------------
+
+The drawn core, its extraction, the circuits, the model and the documents were read and run again after the core, the model and the logic had landed. The findings below on the zap path are closed. The others of that review (M5 to M10, M12 and M13) concern the receiver's wake-up, idle and range, the jitter estimate, the model and the datasheet, and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - Zap-path resistance. The top level gave each stack 4 ohm, which left out the diffusion contacts. Counted from the drawing, a stack came to about 16.5 ohm at the high corner, and the negative zap put 4.9 V on the gate at ss_hot and the pads near the reverse stacks' breakdown.
+     - scripts/zap_path.py (`make zap`) counts every cut and metal square of each zap path in the core's GDS, solving each net as a resistor network, and writes the count as the kit's resistor models into circuits/zap_path.spice, which the top level places at each network's rail ports. The diodes carry their spreading resistance as rs_int. The pad networks were redrawn with four p+ licon columns a tap bar, and each stack counts about 10.2 ohm at ss_hot with its spreading.
+     - test zap_path (a hand-countable layout, the committed netlist against the GDS, the netlist in ngspice against the count); test zap_count; rows hbm_pos_p, hbm_neg_p, hbm_pos_n, hbm_neg_n and the zap rows of M14
+   * - M2
+     - high
+     - Zap-path metal at 1.33 A. The strips ran at up to 185 MA/cm2, the pad trunk at 92 and the VDD_ESD route at 79, against the near 70 MA/cm2 at which aluminium melts under the 2 kV waveform.
+     - Every strip, bus and route of the stacks is sized for its share of 1.33 A, D1's and D4's strips carry their current on met3, and the pad ports are met3. The count puts every stack-path metal at 22.3 MA/cm2 or less, against the project's 25.
+     - the count's density figures (`make zap`); test zap_path, whose known layout holds the density and current-per-cut figures
+   * - M3
+     - high
+     - The ESD half's substrate. The isolation marker is no mask, and VSS_SEC reached the ESD ground only through a secondary diode's 190 ohm, so a negative zap pulled it to -5.4 V at ss_hot through D4's deep n-well.
+     - A p+ guard ring on VSS_SEC surrounds the ESD half and an n-well ring on VDD_SEC lies between it and the pair. The top level joins VSS_SEC to the ESD ground through the ring's counted metal and to the receiver's VSS through an estimated 1.4 kohm of substrate. Each secondary diode carries its own spreading resistance, and each deep n-well junction reaches the ring through its own substrate resistance.
+     - the HBM testbenches, which print VSS_SEC, MDN and every well junction's current (VSS_SEC reaches -0.85 V at ss_hot); rows hbm_neg_p and hbm_neg_n
+   * - M4
+     - medium
+     - Pad capacitance counted twice. Magic gives each deep n-well and D1's isolated p-well a linear capacitance, and esd_wells models the same junctions.
+     - scripts/core_netlist.tcl takes Magic's linear well capacitance, worked from the drawn areas in esd_wells and Magic's own coefficients, out of the extracted capacitors. The pad capacitance fell by about 8 fF at ss_hot on the first drawing.
+     - test core_netlist (round well areas, every other capacitor kept, a capacitor too small and one missing refused); rows pad_cap_p, pad_cap_n and core_pad_cap_p
+   * - M11
+     - medium
+     - A checkout whose path has a capital letter. ngspice lowercased the command that ran the noise summary, so every clock run failed.
+     - The clock bench only writes the summary, and its post script names the dominant device.
+     - test clock_measure, which runs the post step from folders whose names have capitals
+   * - M14
+     - medium
+     - Zaps other than pad to VSS. No bench zapped a pad against VDD or against the other pad, where the current crosses both pads' stacks and the clamp in series.
+     - benches/hbm_pins.sp zaps PADP against VDD (VSS floating) and against PADN (both supplies floating) in both polarities. Both HBM testbenches print each pair device's gate against its source, drain and bulk, every diode's and every stack's reverse voltage against its breakdown at the corner, the peak current and the well currents.
+     - rows hbm_pair, hbm_pins_pair, hbm_stack_reverse, hbm_pins_stack_reverse; rows hbm_reverse and hbm_pins_reverse, which are out of reach and stand in signoff/pending (note "Reverse voltage across one diode of a stack")
+
+Review of the hardening plan
+----------------------------
+
+The plan for the zap path, the receiver and the clamp was worked through by hand before that work. The findings below on the zap path are closed. H3 and H5 concern the receiver and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - Negative zap at ss_hot with VSS_SEC joined to the ESD ground by metal. D4's deep n-well junction would lie from the ring straight to MDN, past D3 and its counted contacts, and the pad would read far short of the count, so the bench would pass falsely.
+     - Each deep n-well junction reaches the ring through a substrate resistance worked from the drawn gap, and the bleeders are res_high_po resistors, whose poly has no junction. The core's netlist can hold no resistor, so each stack's count sits at its own network's rail port, where no well junction of the other network can reach it.
+     - test zap_count: the negative zap's pad on the extracted core against the count at ss_hot (within 10 %), with a shorted substrate resistor that must fail
+   * - H2
+     - high
+     - Pad-to-pad zap at ss_hot. The gate sits about 2 V below VSS_SEC through the secondary n-diode's 190 ohm, the receiver's VDD floats and a drain follows it, so gate to drain reached about -4.5 V while gate to bulk read only -2 V.
+     - Every terminal of the pair is held to 4.0 V in every zap. The secondary diodes are 14 um fingers with their ring 0.34 um away on every side, about 52 ohm of spreading for the n-diode.
+     - rows hbm_pair and hbm_pins_pair
+   * - H4
+     - high
+     - Positive zap at ss_hot against the plan's own budget. Plain resistors do not follow temperature, and the gate would reach 4.3 to 4.4 V.
+     - The count is written as the kit's resistor models, which follow the corner and the temperature, and the clamp is widened to 6000 um. The gate keeps at least 0.3 V of margin to 4.0 V.
+     - rows hbm_margin_pos_p, hbm_margin_neg_p, hbm_margin_pos_n, hbm_margin_neg_n (at most 3.7 V)
