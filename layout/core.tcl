@@ -2,6 +2,12 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# Paint a rectangle given by two corners
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
 # Draw esd_network, the pad's two diode stacks, R_S and the secondary pair
 namespace eval esd_network {
     namespace path {::tcl::mathop ::tcl::mathfunc}
@@ -47,12 +53,6 @@ namespace eval esd_network {
     variable trunk 7.6
     variable bus_full 8.1
     variable bus_least 1.0
-
-    # Fill a rectangle given by two corners
-    proc rect {layer x1 y1 x2 y2} {
-        box values [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]
-        paint $layer
-    }
 
     # Paint met1 over met2 with via1 between, and met3 with via2 on top when asked
     # The vias are inset from the ends by gap. via2 keeps 0.06 um from the
@@ -646,12 +646,6 @@ namespace eval rx_input_pair {
     variable ring_width 0.5
     variable implant 0.125
 
-    # Fill a rectangle given by two corners
-    proc rect {layer x1 y1 x2 y2} {
-        box values [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]
-        paint $layer
-    }
-
     # Drop a via1 with its metal1 landing stretched north and south
     proc via {x y} {
         rect metal1 [- $x 0.13] [- $y 0.18] [+ $x 0.13] [+ $y 0.18]
@@ -831,15 +825,9 @@ proc draw_rx_input_pair {} {
     rx_input_pair::draw
 }
 
-# Paint a rectangle given by two corners
-proc core_rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
 # Label a port on a patch of metal in the top cell
 proc core_port {name layer index x1 y1 x2 y2} {
-    core_rect $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -858,7 +846,7 @@ proc core_ring {x_low y_low x_high y_high offset wide layers contacts} {
             $west $south $east [expr {$y_low - $inner}] \
             $west [expr {$y_high + $inner}] $east $north] {
         foreach {layer grow} $layers {
-            core_rect $layer [expr {$x1 + $grow}] [expr {$y1 + $grow}] [expr {$x2 - $grow}] [expr {$y2 - $grow}]
+            rect $layer [expr {$x1 + $grow}] [expr {$y1 + $grow}] [expr {$x2 - $grow}] [expr {$y2 - $grow}]
         }
     }
     set middle [expr {$offset + $wide / 2.0}]
@@ -873,7 +861,7 @@ proc core_ring {x_low y_low x_high y_high offset wide layers contacts} {
                 [expr {$east - $half}] [expr {$south + $end}] [expr {$east + $half}] [expr {$north - $end}] \
                 [expr {$west + $end}] [expr {$south - $half}] [expr {$east - $end}] [expr {$south + $half}] \
                 [expr {$west + $end}] [expr {$north - $half}] [expr {$east - $end}] [expr {$north + $half}]] {
-            core_rect $layer $x1 $y1 $x2 $y2
+            rect $layer $x1 $y1 $x2 $y2
         }
     }
 }
@@ -913,11 +901,11 @@ proc draw_core {} {
     # Isolate the substrate around and between the networks
     # The networks mark their own area, so the ring frame and the gap are
     # painted around them and never over them.
-    core_rect isosub [expr {-$marker}] [expr {-$marker}] 0 [expr {$top + $marker}]
-    core_rect isosub $width [expr {-$marker}] [expr {$width + $marker}] [expr {$top + $marker}]
-    core_rect isosub 0 [expr {-$marker}] $width 0
-    core_rect isosub 0 $top $width [expr {$top + $marker}]
-    core_rect isosub 0 $height $width $north
+    rect isosub [expr {-$marker}] [expr {-$marker}] 0 [expr {$top + $marker}]
+    rect isosub $width [expr {-$marker}] [expr {$width + $marker}] [expr {$top + $marker}]
+    rect isosub 0 [expr {-$marker}] $width 0
+    rect isosub 0 $top $width [expr {$top + $marker}]
+    rect isosub 0 $height $width $north
 
     # Draw the p+ ring on VSS_SEC
     core_ring 0 0 $width $top $p_offset $p_wide \
@@ -948,21 +936,21 @@ proc draw_core {} {
     set vdd_west $esd_network::vdd_west
     set vdd_east $esd_network::vdd_east
     set vdd_sec_x $esd_network::vdd_sec_x
-    core_rect metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north
-    core_rect metal2 $esd_network::vss_sec_x $height [expr {$esd_network::vss_sec_x + 1.0}] $north
+    rect metal2 $vdd_sec_x $height [expr {$vdd_sec_x + 1.0}] $north
+    rect metal2 $esd_network::vss_sec_x $height [expr {$esd_network::vss_sec_x + 1.0}] $north
 
     # Tie the VSS_SEC rails to the east side of the p+ ring
     set ring_east [expr {$width + $p_offset}]
-    core_rect metal2 $esd_network::vss_sec_x $height [expr {$ring_east + $p_wide}] $north
-    core_rect via1 [expr {$ring_east + 0.1}] [expr {$height + 0.1}] [expr {$ring_east + $p_wide - 0.1}] [expr {$north - 0.1}]
+    rect metal2 $esd_network::vss_sec_x $height [expr {$ring_east + $p_wide}] $north
+    rect via1 [expr {$ring_east + 0.1}] [expr {$height + 0.1}] [expr {$ring_east + $p_wide - 0.1}] [expr {$north - 0.1}]
 
     # Tie the n-well ring to VDD_SEC at its east side on met3 over the VSS_SEC tie
     set ring_east_n [expr {$width + $n_offset + $n_wide / 2.0}]
-    core_rect metal3 [expr {$vdd_sec_x + 0.05}] [expr {$height + 0.05}] [expr {$ring_east_n + 0.35}] [expr {$north - 0.05}]
-    core_rect via2 [expr {$vdd_sec_x + 0.1}] [expr {$height + 0.15}] [expr {$vdd_sec_x + 0.9}] [expr {$north - 0.15}]
-    core_rect metal2 [expr {$ring_east_n - 0.3}] [expr {$height + 0.1}] [expr {$ring_east_n + 0.3}] [expr {$north - 0.1}]
+    rect metal3 [expr {$vdd_sec_x + 0.05}] [expr {$height + 0.05}] [expr {$ring_east_n + 0.35}] [expr {$north - 0.05}]
+    rect via2 [expr {$vdd_sec_x + 0.1}] [expr {$height + 0.15}] [expr {$vdd_sec_x + 0.9}] [expr {$north - 0.15}]
+    rect metal2 [expr {$ring_east_n - 0.3}] [expr {$height + 0.1}] [expr {$ring_east_n + 0.3}] [expr {$north - 0.1}]
     foreach layer {via1 via2} {
-        core_rect $layer [expr {$ring_east_n - 0.25}] [expr {$height + 0.15}] [expr {$ring_east_n + 0.25}] [expr {$north - 0.15}]
+        rect $layer [expr {$ring_east_n - 0.25}] [expr {$height + 0.15}] [expr {$ring_east_n + 0.25}] [expr {$north - 0.15}]
     }
 
     # Run each gate line from its network to the pair
@@ -971,9 +959,9 @@ proc draw_core {} {
     foreach {y_in y_gate} [list [expr {$north + $in_y - 0.4}] [expr {$middle + 10.0}] \
             [expr {$height - $in_y - 0.4}] [expr {$middle - 10.0}]] {
         set y_high [expr {$y_in + 0.8}]
-        core_rect metal2 [expr {$width - 1.0}] $y_in [expr {$jog + 0.8}] $y_high
-        core_rect metal2 $jog [expr {min($y_in, $y_gate - 0.2)}] [expr {$jog + 0.8}] [expr {max($y_high, $y_gate + 0.2)}]
-        core_rect metal2 $jog [expr {$y_gate - 0.2}] $pair_west [expr {$y_gate + 0.2}]
+        rect metal2 [expr {$width - 1.0}] $y_in [expr {$jog + 0.8}] $y_high
+        rect metal2 $jog [expr {min($y_in, $y_gate - 0.2)}] [expr {$jog + 0.8}] [expr {max($y_high, $y_gate + 0.2)}]
+        rect metal2 $jog [expr {$y_gate - 0.2}] $pair_west [expr {$y_gate + 0.2}]
     }
 
     # Label the core's ports in the schematic's order
