@@ -332,35 +332,28 @@ def find_diodes(conn):
 
     diodes = []
 
-    # Find n+ diodes in isolated p-wells, one a well
-    for well in (dnwell - nwell).merged().each():
-        inside = db.Region(well)
-        fingers = ndiff.inside(inside)
-        if fingers.is_empty():
-            continue
-        taps = ptap.inside(inside)
-        place = where(fingers)
-        if taps.is_empty():
-            raise ZapError(f"the isolated p-well at {place} has an n+ diode but no p+ tap")
-        diodes.append(Diode("stack",
-                            terminal_of(conn, taps, "ptap", "p", f"the p+ tap of the diode at {place}"),
-                            terminal_of(conn, fingers, "ndiff", "n", f"the n+ of the diode at {place}"),
-                            place))
+    # Find the diodes of one kind, one a well, the diffusion in the well against the well's taps
+    # The p side is the anode: the taps of an isolated p-well, or the p+ in an n-well.
+    def well_diodes(wells, diffusion, taps_region, kind, diffusion_layer, tap_layer, names):
+        diffusion_name, tap_name, well_name = names
+        for well in wells.each():
+            inside = db.Region(well)
+            pieces = diffusion.inside(inside)
+            if pieces.is_empty():
+                continue
+            taps = taps_region.inside(inside)
+            place = where(pieces)
+            if taps.is_empty():
+                raise ZapError(f"the {well_name} at {place} has a diode of {diffusion_name} but no {tap_name}")
+            own = terminal_of(conn, pieces, diffusion_layer, diffusion_layer[0],
+                              f"the {diffusion_name} of the diode at {place}")
+            tapped = terminal_of(conn, taps, tap_layer, tap_layer[0], f"the {tap_name} of the diode at {place}")
+            anode, cathode = (tapped, own) if tap_layer[0] == "p" else (own, tapped)
+            diodes.append(Diode(kind, anode, cathode, place))
 
-    # Find p+ diodes in n-wells, one a well
-    for well in nwell.each():
-        inside = db.Region(well)
-        anodes = pdiff.inside(inside)
-        if anodes.is_empty():
-            continue
-        taps = ntap.inside(inside)
-        place = where(anodes)
-        if taps.is_empty():
-            raise ZapError(f"the n-well at {place} has a p+ diode but no n+ tap")
-        diodes.append(Diode("nwell",
-                            terminal_of(conn, anodes, "pdiff", "p", f"the p+ of the diode at {place}"),
-                            terminal_of(conn, taps, "ntap", "n", f"the n-well tap of the diode at {place}"),
-                            place))
+    well_diodes((dnwell - nwell).merged(), ndiff, ptap, "stack", "ndiff", "ptap",
+                ("n+", "p+ tap", "isolated p-well"))
+    well_diodes(nwell, pdiff, ntap, "nwell", "pdiff", "ntap", ("p+", "n-well tap", "n-well"))
 
     # Find n+ diodes in the substrate, each with the innermost p+ ring around it
     wells = (nwell + dnwell).merged()
