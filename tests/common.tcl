@@ -181,3 +181,14 @@ proc expect_error {case pattern script} {
         report $case ""
     }
 }
+
+# Give the path of a case's bad GDS: none for missing_gds, a text file for garbled_gds
+proc bad_gds {folder case} {
+    set gds [file join $folder $case.gds]
+    if {$case eq "garbled_gds"} {
+        set handle [open $gds w]
+        puts -nonewline $handle "not a layout\n"
+        close $handle
+    }
+    return $gds
+}

@@ -138,14 +138,9 @@ if {[catch {
 }
 
 # Refuse a missing and a garbled GDS
-foreach {case content} {missing_gds "" garbled_gds "not a layout\n"} {
+foreach case {missing_gds garbled_gds} {
     puts "case: $case"
-    set gds [file join $folder $case.gds]
-    if {$content ne ""} {
-        set handle [open $gds w]
-        puts -nonewline $handle $content
-        close $handle
-    }
+    set gds [bad_gds $folder $case]
     if {[catch {measure $gds} message]} {
         puts "  refused: [lindex [regexp -inline -line {^.*error:.*$} $message] 0]"
         report $case ""

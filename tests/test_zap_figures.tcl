@@ -75,30 +75,22 @@ if {[catch {
     report case_deck ""
 }
 
-# Part a: strong P side, VSS on the ground
-puts "case: strong_p"
-if {[catch {
-    expect_part $figures a $strong_mdn $weak_mdn {1 2} 1.2
-    if {![regexp -line {^zap_figures_case: zap a, worst stack diode xesdp\.xd4$} $output]} {
-        error "worst stack diode of part a is not xesdp.xd4"
+# Part a has the strong P side and VSS on the ground; part b the strong N side, VSS 2 V below
+# the ground and a negative zap current
+foreach {case zap strong weak scales current network} [list \
+        strong_p a $strong_mdn $weak_mdn {1 2} 1.2 xesdp \
+        strong_n b $weak_mdn $strong_mdn {2 1} -1.3 xesdn] {
+    puts "case: $case"
+    if {[catch {
+        expect_part $figures $zap $strong $weak $scales $current
+        if {![regexp -line "^zap_figures_case: zap $zap, worst stack diode $network\\.xd4\$" $output]} {
+            error "worst stack diode of part $zap is not $network.xd4"
+        }
+    } message]} {
+        report $case $message
+    } else {
+        report $case ""
     }
-} message]} {
-    report strong_p $message
-} else {
-    report strong_p ""
-}
-
-# Part b: strong N side, VSS 2 V below the ground, negative zap current
-puts "case: strong_n"
-if {[catch {
-    expect_part $figures b $weak_mdn $strong_mdn {2 1} -1.3
-    if {![regexp -line {^zap_figures_case: zap b, worst stack diode xesdn\.xd4$} $output]} {
-        error "worst stack diode of part b is not xesdn.xd4"
-    }
-} message]} {
-    report strong_n $message
-} else {
-    report strong_n ""
 }
 
 # A part that is not there leaves every figure unset

@@ -159,14 +159,9 @@ foreach {case variant pattern} {
     puts "case: $case"
     expect_error $case $pattern {count_case $variant}
 }
-foreach {case content} {missing_gds "" garbled_gds "not a layout\n"} {
+foreach case {missing_gds garbled_gds} {
     puts "case: $case"
-    set gds [file join $folder $case.gds]
-    if {$content ne ""} {
-        set handle [open $gds w]
-        puts -nonewline $handle $content
-        close $handle
-    }
+    set gds [bad_gds $folder $case]
     expect_error $case {zap_path: error: (no GDS|cannot read)} {count_paths $gds}
 }
 
