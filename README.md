@@ -1,6 +1,6 @@
 # despadrx
 
-despadrx is an ESD-protected differential reference-clock input for the SerDes of a SKY130 chip. It takes a 250 MHz clock of 200 mVppd at a common mode of 0.9 to 1.3 V from two low-capacitance pads and delivers a CMOS clock (CLKOUT) with low duty-cycle distortion into 50 fF. Each pad is protected by two stacks of two n+/p-well diodes, one stack to each rail. Every diode sits in its own isolated p-well over deep n-well, so a stack presents roughly half the capacitance of a single diode while every diode still conducts forward during a zap. A series poly resistor and a small secondary diode pair protect the receiver gates, and an RC-triggered NMOS clamp carries the zap current between the rails.
+despadrx is an ESD-protected differential reference-clock input for the SerDes of a SKY130 chip. It takes a 250 MHz clock of 200 mVppd at a common mode of 0.9 to 1.3 V from two low-capacitance pads and delivers a CMOS clock (CLKOUT) with low duty-cycle distortion into 50 fF. Each pad is protected by two stacks of two n+/p-well diodes, one stack to each rail. Every diode sits in its own isolated p-well over deep n-well, so a stack presents roughly half the capacitance of a single diode while every diode still conducts forward during a zap. A series poly resistor and a small secondary diode pair protect the receiver gates, and an RC-triggered NMOS clamp carries the zap current between the rails. The pad networks are drawn to carry a 2 kV zap, and the resistance of every contact and metal square of their zap paths is counted from the drawing and simulated with the kit's resistor models.
 
 The drawn core holds both pad networks and the first input pair, a common-centroid pair in two rows (ABBA and BAAB) with a dummy at each row end. Everything else is a schematic.
 
@@ -12,7 +12,7 @@ PADP ───┤ esd_network ─ INP ─┐                   │
 PADN ───┤ esd_network ─ INN ─┘                   │                                                              │
         └───┬────────┬───────────────────────────┘                                               test_switch ─ ATBP
             │        └ INP, INN ─ test_switch ─ ATBP, ATBN
-            └ esd_wells (isolated-well junctions and R_S poly, not extracted), diode and rail resistance
+            └ esd_wells (isolated-well junctions and R_S poly, not extracted), zap_path (counted contacts and metal), rail resistance
 TM[1:0] ─ mode_decoder ─ receiver and switch enables      rx_bias ─ tails      rail_clamp between VDD and VSS
 ```
 
@@ -20,44 +20,65 @@ TM[1:0] ─ mode_decoder ─ receiver and switch enables      rx_bias ─ tails 
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). Rows that are not met or not built stand in signoff/pending with their reason.
 
-Every figure in the tables below comes from one run of `make signoff` (`signoff run` on both configurations) on 2026-12-23 at commit 25feb31, whose verdicts were SIGNOFF PASS for both configurations. The later commits of this landing changed how the clock and model measurements share their waveform code, the tests and the documents, and its CI run gave the same spec/values.csv for both configurations. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
+Every figure in the tables below comes from the CI run of this landing, `.ci/run` on a clean clone at commit 845119d on 2026-12-23, whose `make check` ran `signoff run` on both configurations: SIGNOFF OPEN for despadrx, where every failing row stands in signoff/pending, and SIGNOFF PASS for despadrx_core. The later commits of this landing changed only the documents. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
 | function_tt: output periods in the last 20 input periods, vcm 1.1 V | 20 | 20 | 20 (tt) | clock | extracted core |
 | function_corners: the same at vcm 0.9 and 1.3 V | 20 | 20 | 20 (every corner) | clock | extracted core |
-| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 115.7 fF | 122.2 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
-| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 115.3 fF | 122.5 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
-| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 115.7 fF | 122.5 fF (ss_hot, vcm 1.3 V), missed | cpad | extracted core |
-| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 3.29 V | 3.44 V (ss_hot) | hbm | extracted core |
-| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 1.09 V | 1.13 V (ss_cold) | hbm | extracted core |
-| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 3.29 V | 3.44 V (ss_hot) | hbm | extracted core |
-| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 1.09 V | 1.13 V (ss_cold) | hbm | extracted core |
-| leak_pad_p: into PADP's network in leakage test | at most 100 nA | 0.42 nA | 0.60 nA (ff_hot) | leak | extracted core |
-| leak_pad_n: into PADN's network in leakage test | at most 100 nA | 0.39 nA | 0.39 nA (ff_hot) | leak | extracted core |
-| leak_clamp: through the rail clamp | at most 5 uA | 0.038 uA | 0.051 uA (ff_hot) | leak | extracted core |
-| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 1.58 mV | (tt only) | offset | extracted core |
-| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.46 % | 1.16 % (ss_cold, vcm 1.3 V) | clock | extracted core |
-| dcd_mismatch: the same in every one of 30 fixed-seed samples, vcm 1.1 V | at most 3 % | 1.87 % (sample 24) | (tt only) | clock | extracted core |
+| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 134.3 fF | 142.5 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
+| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 134.1 fF | 142.7 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
+| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 134.3 fF | 142.7 fF (ss_hot, vcm 1.3 V), missed | cpad | extracted core |
+| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
+| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 1.18 V | 1.31 V (ss_cold) | hbm | extracted core |
+| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
+| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 1.18 V | 1.31 V (ss_cold) | hbm | extracted core |
+| leak_pad_p: into PADP's network in leakage test | at most 100 nA | 0.55 nA | 0.66 nA (ff_hot) | leak | extracted core |
+| leak_pad_n: into PADN's network in leakage test | at most 100 nA | 0.54 nA | 0.54 nA (ff_hot) | leak | extracted core |
+| leak_clamp: through the rail clamp | at most 5 uA | 0.075 uA | 0.10 uA (ff_hot) | leak | extracted core |
+| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 1.94 mV | (tt only) | offset | extracted core |
+| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.44 % | 1.07 % (ss_cold, vcm 1.3 V) | clock | extracted core |
+| dcd_mismatch: the same in every one of 30 fixed-seed samples, vcm 1.1 V | at most 3 % | 2.56 % (sample 2) | (tt only) | clock | extracted core |
 | power: at typical | at most 3 mW | 1.30 mW | (tt only) | clock | extracted core |
-| core_pad_cap_p: the core's PADP port alone, 1 GHz (signoff/despadrx_core.toml) | at most 150 fF | 108.7 fF | 115.5 fF (ss_hot, vcm 1.3 V) | core_cap | extracted core |
-| model_delay: model against the whole circuit, mean delay from the pads' rising crossing to CLKOUT | at most 10 % | 1.65 % (model 1316 ps, transistors 1295 ps) | 1.65 % (tt) | model | model against extracted core |
+| core_pad_cap_p: the core's PADP port alone, 1 GHz (signoff/despadrx_core.toml) | at most 150 fF | 127.4 fF | 135.7 fF (ss_hot, vcm 1.3 V) | core_cap | extracted core |
+| model_delay: model against the whole circuit, mean delay from the pads' rising crossing to CLKOUT | at most 10 % | 1.58 % (model 1341 ps, transistors 1320 ps) | 1.58 % (tt) | model | model against extracted core |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 | (no corner) | logic | model and decoder RTL |
 | logic_reset: unknown outputs from power-up | 0 | 0 | (no corner) | logic | model and decoder RTL |
 | flow_setup_slow, flow_hold_slow: slack at the flow's slow view, 5 % derate | at least 0 ns | 4.311 ns, 1.117 ns | (the flow's own views) | flow | decoder RTL, routed |
 | flow_setup_fast, flow_hold_fast: slack at the flow's fast view, 5 % derate | at least 0 ns | 5.421 ns, 0.396 ns | (the flow's own views) | flow | decoder RTL, routed |
 | flow_violations: routing, antenna and DRC violations | 0 | 0 | (the flow's own views) | flow | decoder RTL, routed |
 
-The model's delay error is 0.90 % at ss_cold, 0.01 % at ss_hot and 1.49 % at ff_hot. The whole circuit's delay runs from 1184 ps (ff_hot) to 1624 ps (ss_hot), and about a third of it is the R_S pole, whose time constant is 454 to 586 ps because the wide first pair loads the gate node.
+The model's delay error is 0.98 % at ss_cold, 0.13 % at ss_hot and 1.40 % at ff_hot. The whole circuit's delay runs from 1208 ps (ff_hot) to 1655 ps (ss_hot), and about a third of it is the R_S pole, whose time constant is 486 to 633 ps because the wide first pair and the secondary diodes load the gate node.
 
 Each planted fault is a patch that signoff applies to a copy of the project, and each was caught in the same run.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
-| clamp_trigger_reversed | the clamp's RC trigger wired the wrong way round | leak_clamp | 0.99 A through the clamp at ff_hot |
+| clamp_trigger_reversed | the clamp's RC trigger wired the wrong way round | leak_clamp | 1.7 A through the clamp at ff_hot |
 | mirror_inputs_crossed | the second stage's outputs crossed on their way to the mirror stage in the top level | model_delay | 55 to 62 % delay error over the four corners |
 | mode_decoder_bits_swapped | the two test-mode bits swapped in the RTL's input-switch term | logic_bench | 28 failures |
-| esd_wells_merged (despadrx_core.toml) | the p-wells of D1 and D2 drawn as one | lvs | no match |
+| esd_wells_merged (despadrx_core.toml) | the p-wells of D1 and D2 drawn as one | lvs | PADP and MUPP shorted, PADN and MUPN shorted |
+
+### ESD
+
+despadrx withstands a 2 kV human-body-model zap on either pad against VSS, against VDD and against the other pad, in both polarities, as simulated on the unpowered part with the extracted core, the zap path's contacts and metal counted from the drawing (`make zap`) as the kit's resistor models, each diode's spreading resistance and the substrate resistance of every well junction. Every gate of the first pair stays within 4.0 V of every other terminal of its device with at least 0.3 V of margin, and every stack stays below 80 % of its breakdown in reverse. One diode of a reverse stack reaches its breakdown knee in a positive zap (rows hbm_reverse and hbm_pins_reverse, below). The project's own rows, from the same run:
+
+| Row | Limit | tt | Worst (where) | Bench | Source |
+|---|---|---|---|---|---|
+| hbm_margin_pos_p, hbm_margin_pos_n: gate to VSS, positive zaps | at most 3.7 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
+| hbm_margin_neg_p, hbm_margin_neg_n: gate to VSS, negative zaps | at most 3.7 V | 1.18 V | 1.31 V (ss_cold) | hbm | extracted core |
+| hbm_pair: a first-pair gate to its source, drain or bulk, pad-to-VSS zaps | at most 4.0 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
+| hbm_pins_pair: the same, PADP against VDD and against PADN | at most 4.0 V | 3.07 V | 3.19 V (ss_cold) | hbm_pins | extracted core |
+| hbm_stack_reverse: a reverse stack against its two diodes' breakdown at the corner | at most 80 % | 53.4 % | 78.4 % (ss_hot) | hbm | extracted core |
+| hbm_pins_stack_reverse: the same, PADP against VDD and against PADN | at most 80 % | 53.4 % | 78.3 % (ss_hot) | hbm_pins | extracted core |
+| hbm_reverse: one diode in reverse against its breakdown at the corner | at most 80 % | 97.7 %, missed | 99.5 % (ss_cold), missed | hbm | extracted core |
+| hbm_pins_reverse: the same, PADP against VDD and against PADN | at most 80 % | 97.9 %, missed | 99.5 % (ss_cold), missed | hbm_pins | extracted core |
+
+The peak zap current in the testbenches' network is 1.21 A. The pad reaches 16.6 V in a positive zap at ss_hot and -14.7 V in a negative one, and VSS_SEC falls to -0.85 V. The counted zap path of each stack is 7.3 ohm at typical and 10.2 ohm at the high resistor corner and 105 C, each with 2.46 ohm of diode spreading, and every stack-path metal carries 1.33 A at no more than 22.3 MA/cm2 (`make zap` at commit 845119d, counted from the drawing; the section on zap paths below gives the figures). The test zap_count holds the negative zap's simulated pad voltage to the count's prediction within 10 % at ss_hot (1.1 % apart in the CI run), which shows that no well junction carries the zap current past the counted path.
+
+hbm_reverse and hbm_pins_reverse are out of reach and stand in signoff/pending: MDN carries several times D4's capacitance to VSS, so D4 takes the pad's excursion until its knee, and holding it below 80 % at the slow corners would need a stack of about 4 ohm, which the pad capacitance can't afford. The note "Reverse voltage across one diode of a stack" in doc/failures/ gives the analysis and three recorded attempts.
+
+### Other rows of the project's own
 
 The project adds rows of its own for the first stage's headroom, for the modes with the receiver off, for the clamp's power-up and for the duty cycle's spread under mismatch.
 
@@ -65,16 +86,16 @@ The project adds rows of its own for the first stage's headroom, for the modes w
 |---|---|---|---|---|---|
 | stage1_pair_margin: first pair above its saturation voltage | at least 0.1 V | 0.71 V | 0.52 V (ss_hot, vcm 1.3 V) | stage1 | schematic |
 | stage1_tail_margin: first tail above its saturation voltage | at least 0.05 V | 0.17 V | 0.16 V (ff_hot, vcm 0.9 V) | stage1 | schematic |
-| idd_leak_test: supply current in leakage test | at most 10 uA | 0.002 uA | 0.67 uA (ff_hot) | idle | extracted core |
-| idd_power_down: supply current in power-down | at most 10 uA | 0.003 uA | 0.67 uA (ff_hot) | idle | extracted core |
+| idd_leak_test: supply current in leakage test | at most 10 uA | 0.004 uA | 0.72 uA (ff_hot) | idle | extracted core |
+| idd_power_down: supply current in power-down | at most 10 uA | 0.004 uA | 0.72 uA (ff_hot) | idle | extracted core |
 | clkout_leak_test, clkout_power_down: CLKOUT held low | within 0.1 V of VSS | 0.2 uV | 0.12 mV (ff_hot) | idle | extracted core |
-| clamp_power_up_settled: clamp current after power-up | at most 5 uA | 0.005 uA | 0.054 uA (ff_hot) | clamp | extracted core |
+| clamp_power_up_settled: clamp current after power-up | at most 5 uA | 0.007 uA | 0.11 uA (ff_hot) | clamp | extracted core |
 | clamp_power_up_supply: supply shortfall after power-up | at most 10 mV | 0.69 mV | 0.91 mV (ff_hot) | clamp | extracted core |
-| duty_sigma (stretch): sigma of the duty cycle over the 30 samples | at most 0.8 % | 0.92 %, missed | (tt only) | clock | extracted core |
+| duty_sigma (stretch): sigma of the duty cycle over the 30 samples | at most 0.8 % | 1.05 %, missed | (tt only) | clock | extracted core |
 
-The pad capacitance stretch rows and duty_sigma are missed and stand in signoff/pending. The note "Duty-cycle spread under mismatch" in doc/failures/ gives the four recorded attempts at the duty sigma. The first pad capacitance on the extracted core was 124.7 fF at tt, against 82 fF on the schematic, because the first ESD layout laid its cathode metal over its anode metal (note "ESD network wiring capacitance"). Extraction also gives the deep n-wells a linear capacitance to the substrate (28.0 fF on MUPP and 15.3 fF on MDNP), which esd_wells counts a second time as junctions. That overstates the pad capacitance, the conservative side, and it was left in.
+The pad capacitance stretch rows and duty_sigma are missed and stand in signoff/pending. The pad networks drawn for 2 kV carry more contacts and metal than the first drawing, and the pad capacitance rose from 122.2 to 142.7 fF at ss_hot (notes "Pad capacitance of the first 2 kV drawing" and "Zap-path metal over the density rule in the count"). The heavier gate node also slowed the R_S pole, and the duty sigma under mismatch rose from 0.92 to 1.05 % and the worst dcd_mismatch sample from 1.87 to 2.56 %. The note "Duty-cycle spread under mismatch" gives the four recorded attempts at the duty sigma on the earlier drawing. The core's netlist takes Magic's linear well capacitances out, because esd_wells models the same junctions.
 
-The crossing runs outside CI (slow and cold, fast and hot at the low supply, and passives against transistors) are recorded in doc/crossings.md. Every binding row is met there. The worst pad capacitance is 129.1 fF and the worst positive-zap gate voltage 3.45 V, both at ss with low resistors and capacitors at 105 C.
+The crossing runs outside CI (slow and cold, fast and hot at the low supply, and passives against transistors) are recorded in doc/crossings.md for the earlier drawing, where every binding row was met. With the 2 kV drawing only the two benches that it moves most were run again at the passive crossing ss_hot_rc_low (ss, 1.62 V, 105 C, low resistors and capacitors), one bench at one corner with `signoff sim crossings/despadrx_crossings.toml`: the pad capacitance reads 149.0 fF at 1.3 V common mode (limit 150 fF), and the positive zap's gate 3.01 V, the negative one's 1.03 V. The other crossings were not repeated, and signoff/pending says so.
 
 ## Ports
 
@@ -158,7 +179,18 @@ The report goes to build/zap/report.txt, one "name = number" line a figure.
 | `_max_ma` | largest current in one cut at 1.33 A, beside the kit's 2 kV cell at 0.8 mA a licon |
 | `_peak_ma_cm2` | at 1.33 A, the mean density across the most loaded section of each metal, marked over 25 MA/cm2 |
 
-`make zap` also writes circuits/zap_path.spice, each path as a chain of the kit's resistor models (zap_upper, zap_lower, zap_secondary_up, zap_secondary_down), which follow the corner and the temperature. Where the pads differ, the larger path is written. The test zap_path fails when the committed file differs from what the script writes from build/layout/core.gds, so run `make zap` after every layout change. Note that the squares are counted on drawn widths, while the kit's metal models narrow met1 and met2 by 0.039 um (0.064 um at the high corner).
+The count of the drawing at commit 845119d, pad P (pad N counts the same):
+
+| Path | Typical, 27 C | High, 27 C | High, 105 C | Spreading | Worst metal at 1.33 A | Largest current a cut at 1.33 A |
+|---|---|---|---|---|---|---|
+| upper stack, PADP to VDD_ESDP | 7.33 ohm | 9.85 ohm | 10.21 ohm | 2.46 ohm | 22.2 MA/cm2, met3 of MUPP | 2.4 mA a p+ licon, 11.3 mA an n+ licon, 19.0 mA a via2 |
+| lower stack, VSS_ESDP to PADP | 7.28 ohm | 9.79 ohm | 10.13 ohm | 2.46 ohm | 22.2 MA/cm2, met3 of MDNP | 2.4 mA a p+ licon, 11.2 mA an n+ licon, 18.9 mA a via2 |
+| secondary p-diode, INP to VDD_SEC | 42.9 ohm | 56.1 ohm | 61.3 ohm | 11.1 ohm | carries a few mA | |
+| secondary n-diode, VSS_SEC to INP | 76.6 ohm | 89.3 ohm | 93.5 ohm | 51.6 ohm | carries a few mA | |
+
+Each stack path crosses 1248 licons on p+ and 375 on n+. The kit's own 2 kV ESD cell runs its licons near 0.8 mA a cut and its metal near 5 MA/cm2.
+
+`make zap` also writes circuits/zap_path.spice, the block zap_path that the top level places at the core's rail ports: each network's upper and lower stack as its own chain of the kit's resistor models from its rail port (UPPER_P, LOWER_P, UPPER_N, LOWER_N) to the VDD or VSS rail, and the secondary diodes' paths from VDD_SEC and VSS_SEC, which both networks share, so that the larger of the two pads' paths is written. The models follow the corner and the temperature. The core's simulated netlist must match its drawing device for device and can hold no resistor, so each stack's count sits at its rail port rather than beside each diode. The test zap_path fails when the committed file differs from what the script writes from build/layout/core.gds, so run `make zap` after every layout change. Note that the squares are counted on drawn widths, while the kit's metal models narrow met1 and met2 by 0.039 um (0.064 um at the high corner).
 
 ## The model
 
@@ -185,7 +217,7 @@ scripts/flow.tcl takes the RTL through the stock OpenROAD flow on sky130hd (benc
 
 ## Tools
 
-You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE), Icarus Verilog 13, GNU make, patch, the SKY130 kit (sky130A) under PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME, with the OpenROAD, Yosys and KLayout that it calls. The project also needs `signoff`, the sign-off tool installed on this machine. It checks the core's DRC and LVS, simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module and NumPy (under PYTHON_EXE), Icarus Verilog 13, GNU make, patch, the SKY130 kit (sky130A) under PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME, with the OpenROAD, Yosys and KLayout that it calls. The project also needs `signoff`, the sign-off tool installed on this machine. It checks the core's DRC and LVS, simulates the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ## Running
 
@@ -217,5 +249,5 @@ You need ngspice 45, Tcl 8.6, Magic, KLayout's Python module (under PYTHON_EXE),
 | scripts/ | the clock bench's duty-cycle measurement, the waveform measurements, the core netlist's naming, the well measurement, the zap-path count, the layout picture and the flow script with its report readers |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing-corner configuration, which CI does not run |
-| tests/ | tests of the measurements, the well units, the drawn wells and the core netlist, with test cases and planted faults |
+| tests/ | tests of the measurements, the well units, the drawn wells, the core netlist, the zap-path count and the zap figures, with test cases and planted faults |
 | doc/ | datasheet with its plots, design review, offset test procedure, crossing results and notes on design failures |

@@ -81,3 +81,14 @@ Note that the first tail's saturation voltage is 0.11 V at the three hot crossin
 ## Against the CI corners
 
 ss_hot_rc_low sets the worst pad capacitance and positive-zap gate voltage, beyond every CI corner: 129.1 fF and 3.45 V, against 122.4 fF and 3.44 V at ss_hot. The low resistor corner lowers R_S, which lets more of the gate-side capacitance reach the pad at 1 GHz and passes more zap current into the secondary diode. Both still meet their limits, with 21 fF and 0.55 V to spare. No row was missed here, so no crossing became a row of its own.
+
+## The 2 kV drawing
+
+The figures above are from the drawing before the pad networks were redrawn for 2 kV. On the redrawn core only the two benches that the redraw moves most were run again at ss_hot_rc_low, one bench at a time with `signoff sim crossings/despadrx_crossings.toml BENCH --corner ss_hot_rc_low --samples 0 -j 2` on the drawing of commit 845119d, extracted core:
+
+| Bench | Figure | Limit |
+|---|---|---|
+| cpad | pad_cap_p 149.0 fF, pad_cap_n 149.0 fF at 1.3 V common mode (146.5 fF at 0.9 V) | at most 150 fF |
+| hbm | gate 3.01 V in a positive zap, 1.03 V in a negative one; pad 10.9 V; one reverse diode at 95.9 % and a reverse stack at 51.3 % of breakdown | 4.0 V |
+
+The pad capacitance is worst at this crossing and leaves 1 fF of margin. The other crossings and benches were not repeated.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The rows hbm_reverse and hbm_pins_reverse hold every reverse-biased diode below 80 % of its own breakdown (11.7 V for a pw2nd diode at tt, 10.19 V at ss, 13.98 V at ff, as the kit scales it with the junction corner). In a positive zap the zapped pad's D4 reaches its breakdown knee: 98 % at tt, 99.5 % at ss_cold and 99.3 % at ss_hot (HBM testbenches, extracted core). Only ff_hot, where the breakdown is highest, meets the row.
+The rows hbm_reverse and hbm_pins_reverse hold every reverse-biased diode below 80 % of its own breakdown (11.7 V for a pw2nd diode at tt, 10.19 V at ss, 13.98 V at ff, as the kit scales it with the junction corner). In a positive zap the zapped pad's D4 reaches its breakdown knee: 97.7 % at tt, 99.5 % at ss_cold and 99.3 % at ss_hot (HBM testbench, extracted core, CI run at commit 845119d). Only ff_hot, where the breakdown is highest, meets the row.
 
 ## Cause
 
@@ -12,10 +12,10 @@ Holding one diode below 80 % at ss needs the pad under about 9 V at 1.2 A. The p
 
 ## Attempts
 
-| Attempt | Drawing | D4 reverse, tt / ss_cold / ss_hot |
+| Attempt | Drawing and netlist | D4 reverse against breakdown, tt / ss_cold / ss_hot |
 |---|---|---|
-| 1 | first 2 kV drawing, 10.3 ohm stacks at ss_hot, MOS bleeders, shared rail ports | 98.0 % / not run / 99.4 % |
-| 2 | each network on its own rail ports, resistor bleeders, metal at the density rule (10.2 ohm stacks) | 98.0 % / 99.5 % / 99.3 % |
-| 3 | attempt 2 with every counted contact and metal square halved in the netlist (about 5.1 ohm stacks), standing for a drawing with twice every contact | 77.9 % / 98.1 % / 97.2 % |
+| 1 | first 2 kV drawing, shared rail ports, MOS bleeders, zap path still counted as the first drawing's (about 19.7 ohm a stack) | 100.0 % / 102.0 % / 102.8 % (D4 in breakdown) |
+| 2 | each network on its own rail ports, resistor bleeders, the drawing's own count (10.3 ohm a stack at ss_hot) | 98.0 % / not run / 99.4 % |
+| 3 | zap-path metal redrawn to the density rule (10.2 ohm a stack at ss_hot), the drawing of this landing | 97.7 % / 99.5 % / 99.3 % |
 
-Attempt 3 is a netlist estimate with no drawing behind it. Even there the slow corners stay above 97 %, so no drawing within the pad capacitance limit meets the rows, and they stay pending with their figures. The stack rows are what the design holds.
+As an estimate beside these, attempt 2 with every counted contact and metal square halved in the netlist (about 5.1 ohm a stack), which stands for a drawing with twice every contact, gives 77.9 % / 98.1 % / 97.2 %. Even there the slow corners stay above 97 %, so no drawing within the pad capacitance limit meets the rows, and they stay pending with their figures. The stack rows are what the design holds. Attempts 1 and 2 were single HBM testbench runs while working; attempt 3 is the CI run at commit 845119d.
