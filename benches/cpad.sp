@@ -12,9 +12,11 @@ Vsupply vdd 0 {vdd}
 Rtm1 tm1 0 10k
 Rtm0 tm0 0 10k
 
-* differential drive from 50 ohm sources into 50 fF bond pads
+* 50 ohm sources into 50 fF bond pads, one pad driven at a time
+* The other pad stays on its own source and bond pad, so each reading is the one-port
+* admittance of its pad. A differential drive would subtract the admittance between the pads.
 Vpadp padp_source 0 dc {vcm} ac 1
-Vpadn padn_source 0 dc {vcm} ac 1 180
+Vpadn padn_source 0 dc {vcm} ac 0
 Rpadp padp_source padp 50
 Rpadn padn_source padn 50
 Cbondp padp 0 50f
@@ -48,13 +50,19 @@ let mdnp_v = v(xdut.mdnp)
 let mupn_v = v(xdut.mupn)
 let mdnn_v = v(xdut.mdnn)
 
-* take the current into each core pad port as the source current less the bond pad's
+* take the current into the driven pad's port as the source current less the bond pad's
 ac lin 1 1g 1g
 let omega = 2 * pi * 1e9
-let ip = (v(padp_source) - v(padp)) / 50 - j(omega * 50f) * v(padp)
-let in = (v(padn_source) - v(padn)) / 50 - j(omega * 50f) * v(padn)
-let cpad_p_ff = imag(ip / v(padp)) / omega * 1e15
-let cpad_n_ff = imag(in / v(padn)) / omega * 1e15
+let current_p = (v(padp_source) - v(padp)) / 50 - j(omega * 50f) * v(padp)
+let cpad_p_ff = imag(current_p / v(padp)) / omega * 1e15
+
+* drive PADN alone
+alter vpadp acmag=0
+alter vpadn acmag=1
+ac lin 1 1g 1g
+let omega = 2 * pi * 1e9
+let current_n = (v(padn_source) - v(padn)) / 50 - j(omega * 50f) * v(padn)
+let cpad_n_ff = imag(current_n / v(padn)) / omega * 1e15
 
 * check every figure
 let failed = 0
@@ -74,16 +82,20 @@ if failed = 0
   echo "mdnn_v = $&mdnn_v"
 end
 
-* sweep both pads from 100 MHz to 3 GHz for the datasheet
+* sweep each pad alone from 100 MHz to 3 GHz for the datasheet
 ac lin 30 100meg 3g
-set sweepplot = $curplot
+set sweep_n = $curplot
+alter vpadn acmag=0
+alter vpadp acmag=1
+ac lin 30 100meg 3g
+set sweep_p = $curplot
 setplot new
-let frequency = real({$sweepplot}.frequency)
+let frequency = real({$sweep_p}.frequency)
 let omega = 2 * pi * frequency
-let padp = {$sweepplot}.padp
-let padn = {$sweepplot}.padn
-let current_p = ({$sweepplot}.padp_source - padp) / 50 - j(omega * 50f) * padp
-let current_n = ({$sweepplot}.padn_source - padn) / 50 - j(omega * 50f) * padn
+let padp = {$sweep_p}.padp
+let padn = {$sweep_n}.padn
+let current_p = ({$sweep_p}.padp_source - padp) / 50 - j(omega * 50f) * padp
+let current_n = ({$sweep_n}.padn_source - padn) / 50 - j(omega * 50f) * padn
 let padp_ff = imag(current_p / padp) / omega * 1e15
 let padn_ff = imag(current_n / padn) / omega * 1e15
 setscale frequency
