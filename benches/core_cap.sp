@@ -17,17 +17,17 @@ Vpadp padp 0 dc {vcm} ac 1
 Vpadn padn 0 dc {vcm} ac 1 180
 
 * core with what its extraction can't see, every rail on the supply
-.subckt core_with_wells PADP PADN DRAINP DRAINN TAIL MUPP MDNP VDD VSS
-Xcore PADP PADN inp inn MUPP MDNP mupn mdnn DRAINP DRAINN TAIL VDD VSS VDD VSS VDD VSS VSS core
-Xwellp PADP inp MUPP MDNP VDD VSS VSS esd_wells
-Xwelln PADN inn mupn mdnn VDD VSS VSS esd_wells
+.subckt core_with_wells PADP PADN INP INN DRAINP DRAINN TAIL MUPP MDNP VDD VSS
+Xcore PADP PADN INP INN MUPP MDNP mupn mdnn DRAINP DRAINN TAIL VDD VSS VDD VSS VDD VSS VSS core
+Xwellp PADP INP MUPP MDNP VDD VSS VSS esd_wells
+Xwelln PADN INN mupn mdnn VDD VSS VSS esd_wells
 .ends core_with_wells
 
-Xdut padp padn s1n s1p tail1 mupp mdnp vdd 0 core_with_wells
+Xdut padp padn inp inn s1n s1p tail1 mupp mdnp vdd 0 core_with_wells
 
 * first stage's loads, tail and bias, with the second stage as its load
 Xbias nbias en en_b vdd 0 rx_bias
-Xfront s1n s1p tail1 nbias vdd 0 rx_front
+Xfront inp inn s1n s1p tail1 nbias vdd 0 rx_front
 Xgain s1p s1n s2p s2n nbias vdd 0 rx_gain_stage
 
 .save padp padn i(vpadp) mupp mdnp

@@ -146,7 +146,7 @@ write_deck input "pad networks and first stage, loaded by the second stage" [con
     "Xswitchn inn atbn VSS VDD VDD VSS test_switch"
     "Rparkp atbp VSS 100k"
     "Rparkn atbn VSS 100k"
-    "Xfront S1N S1P tail NBIAS VDD VSS rx_front"
+    "Xfront inp inn S1N S1P tail NBIAS VDD VSS rx_front"
     ".ends input_network"
 }] {
     "set duts = ( xinput )"

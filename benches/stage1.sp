@@ -18,7 +18,7 @@ Xesdn padn inn mupn mdnn vdd 0 vdd 0 esd_network
 * first stage, biased as in mission mode and loaded by the second stage
 Xbias nbias en en_b vdd 0 rx_bias
 Xpair inp inn s1n s1p tail1 0 rx_input_pair
-Xfront s1n s1p tail1 nbias vdd 0 rx_front
+Xfront inp inn s1n s1p tail1 nbias vdd 0 rx_front
 Xgain s1p s1n s2p s2n nbias vdd 0 rx_gain_stage
 
 .control

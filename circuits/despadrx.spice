@@ -51,7 +51,7 @@ Cinn inn VSS 3.0f $ 5 um2 and 21 um of met1 edge
 
 * receiver
 Xbias nbias rx_en rx_en_b VDD VSS rx_bias
-Xfront s1n s1p tail1 nbias VDD VSS rx_front
+Xfront inp inn s1n s1p tail1 nbias VDD VSS rx_front
 Xgain s1p s1n s2p s2n nbias VDD VSS rx_gain_stage
 Xmirror s2p s2n s3 nbias rx_en VDD VSS rx_mirror_stage
 Xbuffer s3 CLKOUT rx_en VDD VSS out_buffer

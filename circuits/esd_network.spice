@@ -32,7 +32,7 @@ XRbleed_dn MDN VSS_SEC VSS_SEC sky130_fd_pr__res_high_po_0p35 l=70 $ drawn as XR
 
 * series resistor
 * Its poly-to-substrate capacitance is no layout device, so its estimate sits in the top level.
-XRs PAD IN sky130_fd_pr__res_generic_po w=1 l=48 $ 2.4 kohm, keeps the gate pole above 400 MHz with the wider pair
+XRs PAD IN sky130_fd_pr__res_generic_po w=1 l=60 $ 2.9 kohm, 2.5 kohm at its low corner, holds the gate side back from the pad at 1 GHz
 
 * secondary pair at the gates
 * Each is one 0.5 x 14 um finger, long enough that its ring holds a pad-to-pad zap's 6 mA

@@ -38,7 +38,7 @@ Rd4_sub SUB d4_sub 1.2k $ 11.2 um side at 2.0 um
 * R_S poly to substrate, split over both ends
 * Magic gives resistor poly no capacitance, and cap_p2ps is no layout device. The bleeders'
 * res_high_po model carries its own cap_p2ps at each end, so they get none here.
-XCs_pad PAD SUB sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=24 $ pad half of the drawn 48 um
-XCs_in IN SUB sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=24 $ gate half of the drawn 48 um
+XCs_pad PAD SUB sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=30 $ pad half of the drawn 60 um
+XCs_in IN SUB sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=30 $ gate half of the drawn 60 um
 
 .ends esd_wells

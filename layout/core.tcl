@@ -508,7 +508,7 @@ namespace eval esd_network {
         rect via3 [+ $tie_west 0.05] [- $d3_ring 0.2] [- $tie_east 0.05] [+ $d3_ring 0.2]
 
         # Place R_S along x between the rows and chain its segments
-        set segment 16.0
+        set segment 20.0
         set head [+ [/ $segment 2] 1.08]
         set resistor_y [/ [+ $pad_low $pad_high] 2]
         set resistor_x [+ $pad_east $head 1.35]
