@@ -22,6 +22,8 @@ despadrx is an ESD-protected differential reference-clock input for SKY130. You 
 | 10 | offset test | on | CLKOUT to ATBP | the level that the tester reads on ATBP |
 | 11 | power-down | off | all open | held low |
 
+After a change into mission or offset test, CLKOUT is not valid until the receiver's bias has settled, about 0.1 us after the change. Until then it can stay high, and its duty cycle settles last.
+
 In mission mode the test switches are open and ATBP and ATBN are free (the testbenches park each through 100 kohm to VSS). The test modes are described under production tests below.
 
 ## Operating conditions

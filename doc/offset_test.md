@@ -32,7 +32,7 @@ ATBN is isolated from the receiver in offset test. Park it at 0 V through 1 kohm
 ## Procedure
 
 1. Power the part, select offset test and set both pads to the common mode (1.1 V is the reference point; 0.9 to 1.3 V is allowed).
-2. Apply -20 mV differential (PADP below PADN) and wait at least 5 us. The bias settles within 0.1 us of the mode change, but ATBP can pulse high for a moment while the receiver starts. ATBP must read low after the wait.
+2. Apply -20 mV differential (PADP below PADN) and wait at least 5 us. The bias settles within 0.1 us of the mode change, but ATBP can stay high for most of that time while the receiver starts. ATBP must read low after the wait.
 3. Ramp the differential from -20 mV to +20 mV and record V_up, the differential at which ATBP rises through VDD/2.
 4. Ramp back from +20 mV to -20 mV and record V_down, where ATBP falls through VDD/2.
 5. Report the offset as (V_up + V_down) / 2 and the hysteresis as V_up - V_down.
