@@ -223,3 +223,26 @@ The plan for the zap path, the receiver and the clamp was worked through by hand
      - Positive zap at ss_hot against the plan's own budget. Plain resistors do not follow temperature, and the gate would reach 4.3 to 4.4 V.
      - The count is written as the kit's resistor models, which follow the corner and the temperature, and the clamp is widened to 6000 um. The gate keeps at least 0.3 V of margin to 4.0 V.
      - rows hbm_margin_pos_p, hbm_margin_neg_p, hbm_margin_pos_n, hbm_margin_neg_n (at most 3.7 V)
+
+Findings on the landed 2 kV drawing
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - ss_hot_rc_low, one pad driven, the other on its source: 155.8 fF, because the low R_S passes the gate side.
+     - R_S of 2.9 kohm, 10 fF neutralization capacitors.
+     - cpad, one pad at a time; crossing rows pad_cap_p, pad_cap_n
+   * - P2
+     - low
+     - Mission entered from power-down or leakage test: CLKOUT stays high for up to 75 ns.
+     - The datasheet's Modes and the offset test give the wake-up.
+     - none, words only

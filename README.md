@@ -1,6 +1,6 @@
 # despadrx
 
-despadrx is an ESD-protected differential reference-clock input for the SerDes of a SKY130 chip. It takes a 250 MHz clock of 200 mVppd at a common mode of 0.9 to 1.3 V from two low-capacitance pads and delivers a CMOS clock (CLKOUT) with low duty-cycle distortion into 50 fF. Each pad is protected by two stacks of two n+/p-well diodes, one stack to each rail. Every diode sits in its own isolated p-well over deep n-well, so a stack presents roughly half the capacitance of a single diode while every diode still conducts forward during a zap. A series poly resistor and a small secondary diode pair protect the receiver gates, and an RC-triggered NMOS clamp carries the zap current between the rails. The pad networks are drawn to carry a 2 kV zap, and the resistance of every contact and metal square of their zap paths is counted from the drawing and simulated with the kit's resistor models.
+despadrx is an ESD-protected differential reference-clock input for the SerDes of a SKY130 chip. It takes a 250 MHz clock of 200 mVppd at a common mode of 0.9 to 1.3 V from two low-capacitance pads and delivers a CMOS clock (CLKOUT) with low duty-cycle distortion into 50 fF. Each pad is protected by two stacks of two n+/p-well diodes, one stack to each rail. Every diode sits in its own isolated p-well over deep n-well, so a stack presents roughly half the capacitance of a single diode while every diode still conducts forward during a zap. A series poly resistor and a small secondary diode pair protect the receiver gates, and an RC-triggered NMOS clamp carries the zap current between the rails. Two neutralization capacitors cancel the first input pair's Miller capacitance, so the series resistor can be large enough to keep the gate side's capacitance off the pads at 1 GHz without slowing the clock at the gates. The pad networks are drawn to carry a 2 kV zap, and the resistance of every contact and metal square of their zap paths is counted from the drawing and simulated with the kit's resistor models.
 
 The drawn core holds both pad networks and the first input pair, a common-centroid pair in two rows (ABBA and BAAB) with a dummy at each row end. Everything else is a schematic.
 
@@ -20,42 +20,42 @@ TM[1:0] ─ mode_decoder ─ receiver and switch enables      rx_bias ─ tails 
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). Rows that are not met or not built stand in signoff/pending with their reason.
 
-Every figure in the tables below comes from the CI run of this landing, `.ci/run` on a clean clone at commit 845119d on 2026-12-23, whose `make check` ran `signoff run` on both configurations: SIGNOFF OPEN for despadrx, where every failing row stands in signoff/pending, and SIGNOFF PASS for despadrx_core. The later commits of this landing changed only the documents. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
+Every figure in the tables below comes from the CI run of this landing, `.ci/run` on a clean clone at commit 1a88a9a on 2026-12-23, whose `make check` ran `signoff run` on both configurations: SIGNOFF OPEN for despadrx, where every failing row stands in signoff/pending, and SIGNOFF PASS for despadrx_core. The later commits of this landing changed only the documents. The datasheet (doc/datasheet.md) gives every row at every corner from the same run. In every bench the core is simulated from its extracted layout (the netlist that `make extracted` writes), and the other blocks are schematics with kit devices, junction areas and estimated wire loads. The stage1 rows run the pair's schematic, because the extracted devices of the core can't be probed. Note that signoff's own table says "on the schematic" for every row of this configuration of kind models, although each deck holds the extracted core. The "tt" column is the typical corner, the larger value where a row has two common modes. The "worst" column is the worst over the four corners, and the leakage rows are taken at 105 C and 1.98 V at every process corner.
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
 | function_tt: output periods in the last 20 input periods, vcm 1.1 V | 20 | 20 | 20 (tt) | clock | extracted core |
 | function_corners: the same at vcm 0.9 and 1.3 V | 20 | 20 | 20 (every corner) | clock | extracted core |
-| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 134.3 fF | 142.5 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
-| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 134.1 fF | 142.7 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
-| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 134.3 fF | 142.7 fF (ss_hot, vcm 1.3 V), missed | cpad | extracted core |
-| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
-| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 1.18 V | 1.31 V (ss_cold) | hbm | extracted core |
-| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
-| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 1.18 V | 1.31 V (ss_cold) | hbm | extracted core |
+| pad_cap_p: PADP, bond pad excluded, 1 GHz | at most 150 fF | 132.9 fF | 140.6 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
+| pad_cap_n: PADN, bond pad excluded, 1 GHz | at most 150 fF | 133.1 fF | 140.6 fF (ss_hot, vcm 1.3 V) | cpad | extracted core |
+| pad_cap_p_stretch, pad_cap_n_stretch | at most 120 fF | 133.1 fF | 140.6 fF (ss_hot, vcm 1.3 V), missed | cpad | extracted core |
+| hbm_pos_p: gate to VSS, positive 2 kV zap on PADP | at most 4.0 V | 2.85 V | 2.97 V (ss_cold) | hbm | extracted core |
+| hbm_neg_p: gate to VSS, negative zap on PADP | at most 4.0 V | 1.14 V | 1.24 V (ss_cold) | hbm | extracted core |
+| hbm_pos_n: gate to VSS, positive zap on PADN | at most 4.0 V | 2.85 V | 2.97 V (ss_cold) | hbm | extracted core |
+| hbm_neg_n: gate to VSS, negative zap on PADN | at most 4.0 V | 1.14 V | 1.24 V (ss_cold) | hbm | extracted core |
 | leak_pad_p: into PADP's network in leakage test | at most 100 nA | 0.55 nA | 0.66 nA (ff_hot) | leak | extracted core |
 | leak_pad_n: into PADN's network in leakage test | at most 100 nA | 0.54 nA | 0.54 nA (ff_hot) | leak | extracted core |
 | leak_clamp: through the rail clamp | at most 5 uA | 0.075 uA | 0.10 uA (ff_hot) | leak | extracted core |
-| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 1.94 mV | (tt only) | offset | extracted core |
-| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.44 % | 1.07 % (ss_cold, vcm 1.3 V) | clock | extracted core |
-| dcd_mismatch: the same in every one of 30 fixed-seed samples, vcm 1.1 V | at most 3 % | 2.56 % (sample 2) | (tt only) | clock | extracted core |
+| offset_sigma: input-referred, untrimmed, 30 fixed-seed samples | at most 3 mV | 1.74 mV | (tt only) | offset | extracted core |
+| dcd: duty-cycle distortion, 250 MHz, 200 mVppd | at most 3 % | 0.37 % | 0.91 % (ss_cold, vcm 1.3 V) | clock | extracted core |
+| dcd_mismatch: the same in every one of 30 fixed-seed samples, vcm 1.1 V | at most 3 % | 2.39 % (sample 2) | (tt only) | clock | extracted core |
 | power: at typical | at most 3 mW | 1.30 mW | (tt only) | clock | extracted core |
-| core_pad_cap_p: the core's PADP port alone, 1 GHz (signoff/despadrx_core.toml) | at most 150 fF | 127.4 fF | 135.7 fF (ss_hot, vcm 1.3 V) | core_cap | extracted core |
-| model_delay: model against the whole circuit, mean delay from the pads' rising crossing to CLKOUT | at most 10 % | 1.58 % (model 1341 ps, transistors 1320 ps) | 1.58 % (tt) | model | model against extracted core |
+| core_pad_cap_p: the core's PADP port alone, 1 GHz (signoff/despadrx_core.toml) | at most 150 fF | 122.5 fF | 132.2 fF (ss_hot, vcm 1.3 V) | core_cap | extracted core |
+| model_delay: model against the whole circuit, mean delay from the pads' rising crossing to CLKOUT | at most 10 % | 1.25 % (model 1431 ps, transistors 1414 ps) | 1.25 % (tt) | model | model against extracted core |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 | (no corner) | logic | model and decoder RTL |
 | logic_reset: unknown outputs from power-up | 0 | 0 | (no corner) | logic | model and decoder RTL |
 | flow_setup_slow, flow_hold_slow: slack at the flow's slow view, 5 % derate | at least 0 ns | 4.311 ns, 1.117 ns | (the flow's own views) | flow | decoder RTL, routed |
 | flow_setup_fast, flow_hold_fast: slack at the flow's fast view, 5 % derate | at least 0 ns | 5.421 ns, 0.396 ns | (the flow's own views) | flow | decoder RTL, routed |
 | flow_violations: routing, antenna and DRC violations | 0 | 0 | (the flow's own views) | flow | decoder RTL, routed |
 
-The model's delay error is 0.98 % at ss_cold, 0.13 % at ss_hot and 1.40 % at ff_hot. The whole circuit's delay runs from 1208 ps (ff_hot) to 1655 ps (ss_hot), and about a third of it is the R_S pole, whose time constant is 486 to 633 ps because the wide first pair and the secondary diodes load the gate node.
+The model's delay error is 0.73 % at ss_cold, 0.18 % at ss_hot and 1.25 % at ff_hot. The whole circuit's delay runs from 1293 ps (ff_hot) to 1779 ps (ss_hot), and about a third of it is the R_S pole, whose time constant is 583 to 815 ps because the wide first pair and the secondary diodes load the gate node.
 
 Each planted fault is a patch that signoff applies to a copy of the project, and each was caught in the same run.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | clamp_trigger_reversed | the clamp's RC trigger wired the wrong way round | leak_clamp | 1.7 A through the clamp at ff_hot |
-| mirror_inputs_crossed | the second stage's outputs crossed on their way to the mirror stage in the top level | model_delay | 55 to 62 % delay error over the four corners |
+| mirror_inputs_crossed | the second stage's outputs crossed on their way to the mirror stage in the top level | model_delay | 53 to 60 % delay error over the four corners |
 | mode_decoder_bits_swapped | the two test-mode bits swapped in the RTL's input-switch term | logic_bench | 28 failures |
 | esd_wells_merged (despadrx_core.toml) | the p-wells of D1 and D2 drawn as one | lvs | PADP and MUPP shorted, PADN and MUPN shorted |
 
@@ -65,16 +65,16 @@ despadrx withstands a 2 kV human-body-model zap on either pad against VSS, again
 
 | Row | Limit | tt | Worst (where) | Bench | Source |
 |---|---|---|---|---|---|
-| hbm_margin_pos_p, hbm_margin_pos_n: gate to VSS, positive zaps | at most 3.7 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
-| hbm_margin_neg_p, hbm_margin_neg_n: gate to VSS, negative zaps | at most 3.7 V | 1.18 V | 1.31 V (ss_cold) | hbm | extracted core |
-| hbm_pair: a first-pair gate to its source, drain or bulk, pad-to-VSS zaps | at most 4.0 V | 3.11 V | 3.22 V (ss_cold) | hbm | extracted core |
-| hbm_pins_pair: the same, PADP against VDD and against PADN | at most 4.0 V | 3.07 V | 3.19 V (ss_cold) | hbm_pins | extracted core |
+| hbm_margin_pos_p, hbm_margin_pos_n: gate to VSS, positive zaps | at most 3.7 V | 2.85 V | 2.97 V (ss_cold) | hbm | extracted core |
+| hbm_margin_neg_p, hbm_margin_neg_n: gate to VSS, negative zaps | at most 3.7 V | 1.14 V | 1.24 V (ss_cold) | hbm | extracted core |
+| hbm_pair: a first-pair gate to its source, drain or bulk, pad-to-VSS zaps | at most 4.0 V | 2.85 V | 2.97 V (ss_cold) | hbm | extracted core |
+| hbm_pins_pair: the same, PADP against VDD and against PADN | at most 4.0 V | 2.80 V | 2.91 V (ss_cold) | hbm_pins | extracted core |
 | hbm_stack_reverse: a reverse stack against its two diodes' breakdown at the corner | at most 80 % | 53.4 % | 78.4 % (ss_hot) | hbm | extracted core |
-| hbm_pins_stack_reverse: the same, PADP against VDD and against PADN | at most 80 % | 53.4 % | 78.3 % (ss_hot) | hbm_pins | extracted core |
+| hbm_pins_stack_reverse: the same, PADP against VDD and against PADN | at most 80 % | 53.4 % | 78.4 % (ss_hot) | hbm_pins | extracted core |
 | hbm_reverse: one diode in reverse against its breakdown at the corner | at most 80 % | 97.7 %, missed | 99.5 % (ss_cold), missed | hbm | extracted core |
 | hbm_pins_reverse: the same, PADP against VDD and against PADN | at most 80 % | 97.9 %, missed | 99.5 % (ss_cold), missed | hbm_pins | extracted core |
 
-The peak zap current in the testbenches' network is 1.21 A. The pad reaches 16.6 V in a positive zap at ss_hot and -14.7 V in a negative one, and VSS_SEC falls to -0.85 V. The counted zap path of each stack is 7.3 ohm at typical and 10.2 ohm at the high resistor corner and 105 C, each with 2.46 ohm of diode spreading, and every stack-path metal carries 1.33 A at no more than 22.3 MA/cm2 (`make zap` at commit 845119d, counted from the drawing; the section on zap paths below gives the figures). The test zap_count holds the negative zap's simulated pad voltage to the count's prediction within 10 % at ss_hot (1.1 % apart in the CI run), which shows that no well junction carries the zap current past the counted path.
+The peak zap current in the testbenches' network is 1.21 A. The pad reaches 16.6 V in a positive zap at ss_hot and -14.7 V in a negative one, and VSS_SEC falls to -0.85 V. The counted zap path of each stack is 7.3 ohm at typical and 10.2 ohm at the high resistor corner and 105 C, each with 2.46 ohm of diode spreading, and every stack-path metal carries 1.33 A at no more than 22.3 MA/cm2 (`make zap` on the drawing of commit 1a88a9a, counted from the drawing; the section on zap paths below gives the figures). The test zap_count holds the negative zap's simulated pad voltage to the count's prediction within 10 % at ss_hot (1.0 % apart in the CI run), which shows that no well junction carries the zap current past the counted path.
 
 hbm_reverse and hbm_pins_reverse are out of reach and stand in signoff/pending: MDN carries several times D4's capacitance to VSS, so D4 takes the pad's excursion until its knee, and holding it below 80 % at the slow corners would need a stack of about 4 ohm, which the pad capacitance can't afford. The note "Reverse voltage across one diode of a stack" in doc/failures/ gives the analysis and three recorded attempts.
 
@@ -91,11 +91,13 @@ The project adds rows of its own for the first stage's headroom, for the modes w
 | clkout_leak_test, clkout_power_down: CLKOUT held low | within 0.1 V of VSS | 0.2 uV | 0.12 mV (ff_hot) | idle | extracted core |
 | clamp_power_up_settled: clamp current after power-up | at most 5 uA | 0.007 uA | 0.11 uA (ff_hot) | clamp | extracted core |
 | clamp_power_up_supply: supply shortfall after power-up | at most 10 mV | 0.69 mV | 0.91 mV (ff_hot) | clamp | extracted core |
-| duty_sigma (stretch): sigma of the duty cycle over the 30 samples | at most 0.8 % | 1.05 %, missed | (tt only) | clock | extracted core |
+| duty_sigma (stretch): sigma of the duty cycle over the 30 samples | at most 0.8 % | 0.94 %, missed | (tt only) | clock | extracted core |
 
-The pad capacitance stretch rows and duty_sigma are missed and stand in signoff/pending. The pad networks drawn for 2 kV carry more contacts and metal than the first drawing, and the pad capacitance rose from 122.2 to 142.7 fF at ss_hot (notes "Pad capacitance of the first 2 kV drawing" and "Zap-path metal over the density rule in the count"). The heavier gate node also slowed the R_S pole, and the duty sigma under mismatch rose from 0.92 to 1.05 % and the worst dcd_mismatch sample from 1.87 to 2.56 %. The note "Duty-cycle spread under mismatch" gives the four recorded attempts at the duty sigma on the earlier drawing. The core's netlist takes Magic's linear well capacitances out, because esd_wells models the same junctions.
+The pad capacitance stretch rows and duty_sigma are missed and stand in signoff/pending. The pad networks drawn for 2 kV carry more contacts and metal than the first drawing (notes "Pad capacitance of the first 2 kV drawing" and "Zap-path metal over the density rule in the count"), and the pad networks alone, with the gate side held off by a very large R_S, read 128.6 fF at ss_hot_rc_low. The kit's MIM model draws mismatch of its own, so the two neutralization capacitors shift the fixed-seed draws of the devices after them, and the mismatch rows now run a different set of 30 samples. With the same circuit on the earlier draws (plain capacitors in their place) the duty sigma reads 1.09 %, the worst dcd_mismatch sample 2.74 % and the offset sigma 1.94 %. The note "Duty-cycle spread under mismatch" gives the four recorded attempts at the duty sigma on the earlier drawing. The core's netlist takes Magic's linear well capacitances out, because esd_wells models the same junctions.
 
-The crossing runs outside CI (slow and cold, fast and hot at the low supply, and passives against transistors) are recorded in doc/crossings.md for the earlier drawing, where every binding row was met. With the 2 kV drawing only the two benches that it moves most were run again at the passive crossing ss_hot_rc_low (ss, 1.62 V, 105 C, low resistors and capacitors), one bench at one corner with `signoff sim crossings/despadrx_crossings.toml`: the pad capacitance reads 149.0 fF at 1.3 V common mode (limit 150 fF), and the positive zap's gate 3.01 V, the negative one's 1.03 V. The other crossings were not repeated, and signoff/pending says so.
+The pad capacitance is read one pad at a time (benches/cpad.sp). The pad under test is driven through its 50 ohm source, the other pad stays on its own 50 ohm source and 50 fF bond pad at the same common mode, and the figure is the imaginary part of the driven pad's admittance over 2 pi f at 1 GHz, without the bond pad. Half of a signal on one pad is common mode, for which the tail follows the gates and bootstraps the pair's gate-source capacitance, so the gate side's common-mode pole lies near 1 GHz, where R_S holds it back least. R_S is therefore 2.9 kohm, and a 10 fF MIM capacitor from each gate to the other side's drain (in rx_front) cancels the pair's Miller capacitance for the differential signal, so the gate amplitude at 250 MHz is about what a 2.4 kohm R_S gave without them. The note "Pad capacitance read one pad at a time" gives the attempts.
+
+The crossing runs outside CI (slow and cold, fast and hot at the low supply, and passives against transistors) are recorded in doc/crossings.md for the earlier drawing, where every binding row was met. On the drawing of commit 1a88a9a the pad capacitance was run again at all four crossings and the HBM bench at ss_hot_rc_low (ss, 1.62 V, 105 C, low resistors and capacitors), one bench at one corner with `signoff sim crossings/despadrx_crossings.toml`. The pad capacitance is worst at ss_hot_rc_low, 147.0 fF at 1.3 V common mode (limit 150 fF), and the positive zap's gate reads 2.77 V there, the negative one's 1.00 V. The other benches were not repeated at the crossings, and signoff/pending says so.
 
 ## Ports
 
@@ -132,7 +134,7 @@ layout/core.tcl draws the core in Magic (`make layout`, about 10 s) and writes b
 | isolated p-wells | 13.53 x 9.18 um, one for each stack diode |
 | deep n-wells | one 29.97 x 11.24 um well for D1 and D2 on MUP, one 15.59 x 11.24 um well each for D3 (on its network's VDD_ESDP or VDD_ESDN) and D4 (on MDN) |
 | zap-path metal | a strip over every finger and bar in eight pieces, each as wide as the current it carries at 22 MA/cm2: met3 over met1 and met2 via islands on D1 and D4, met1 over met2 on the anodes of D2 and D3 beside cathode rails that narrow to 0.35 um; a 7.6 um pad trunk on met1, met2 and met3 between the rows; an 8.1 um MUP bus on the same three layers; MDN collected on met3 over D3 and carried west to an 8.1 um block under D4; VDD collected on met3 over D2 and carried on a 12.9 um met4 route to the network's own port; VSS collected on met1, met2 and met3 under D3 |
-| R_S | three 1 x 16 um res_generic_po segments in series, 2.4 kohm |
+| R_S | three 1 x 20 um res_generic_po segments in series, 2.9 kohm |
 | secondary pair | one 0.5 x 14 um finger each, its ring 0.34 um away and contacted on all four sides |
 | bleeders | five 0.35 x 14 um res_high_po segments in series each, MUP to VDD_SEC and MDN to VSS_SEC, east of the secondary pair, 74.5 kohm at tt with their heads (69 to 86 kohm over the corners) |
 | guard rings | a 0.8 um p+ ring on VSS_SEC 1 um outside the networks, and a 1 um n-well ring on VDD_SEC 3.5 um outside them, between the ESD half and the pair, tied on met3 across the gap |
@@ -179,7 +181,7 @@ The report goes to build/zap/report.txt, one "name = number" line a figure.
 | `_max_ma` | largest current in one cut at 1.33 A, beside the kit's 2 kV cell at 0.8 mA a licon |
 | `_peak_ma_cm2` | at 1.33 A, the mean density across the most loaded section of each metal, marked over 25 MA/cm2 |
 
-The count of the drawing at commit 845119d, pad P (pad N counts the same):
+The count of the drawing at commit 1a88a9a, pad P (pad N counts the same):
 
 | Path | Typical, 27 C | High, 27 C | High, 105 C | Spreading | Worst metal at 1.33 A | Largest current a cut at 1.33 A |
 |---|---|---|---|---|---|---|

@@ -84,11 +84,16 @@ ss_hot_rc_low sets the worst pad capacitance and positive-zap gate voltage, beyo
 
 ## The 2 kV drawing
 
-The figures above are from the drawing before the pad networks were redrawn for 2 kV. On the redrawn core only the two benches that the redraw moves most were run again at ss_hot_rc_low, one bench at a time with `signoff sim crossings/despadrx_crossings.toml BENCH --corner ss_hot_rc_low --samples 0 -j 2` on the drawing of commit 845119d, extracted core:
+The figures above are from the drawing before the pad networks were redrawn for 2 kV, and their pad capacitance was read with both pads driven in antiphase. The cpad testbench now reads one pad at a time: the pad under test is driven through its 50 ohm source, and the other pad stays on its own 50 ohm source and 50 fF bond pad at the same common mode. That reading is the capacitance that a signal on one pad sees, and it is larger than the antiphase one, which subtracts the admittance between the pads.
 
-| Bench | Figure | Limit |
-|---|---|---|
-| cpad | pad_cap_p 149.0 fF, pad_cap_n 149.0 fF at 1.3 V common mode (146.5 fF at 0.9 V) | at most 150 fF |
-| hbm | gate 3.01 V in a positive zap, 1.03 V in a negative one; pad 10.9 V; one reverse diode at 95.9 % and a reverse stack at 51.3 % of breakdown | 4.0 V |
+On the drawing of commit 1a88a9a (R_S of 2.9 kohm and the neutralization capacitors) the cpad testbench was run at all four crossings and the HBM testbench at ss_hot_rc_low, one bench at one corner with `signoff sim crossings/despadrx_crossings.toml BENCH --corner CORNER --samples 0 -j 2`, extracted core. Each cell gives the figure at 0.9 V and then at 1.3 V common mode, PADP first.
 
-The pad capacitance is worst at this crossing and leaves 1 fF of margin. The other crossings and benches were not repeated.
+| Row | Limit | ss_cold | ff_hot_low_vdd | ss_hot_rc_low | ff_hot_rc_high | Result |
+|---|---|---|---|---|---|---|
+| pad_cap_p (fF) | at most 150 | 136.2, 138.4 | 125.8, 128.3 | 143.8, 147.0 | 117.1, 118.6 | met |
+| pad_cap_n (fF) | at most 150 | 136.4, 138.6 | 125.8, 128.3 | 143.9, 147.0 | 117.2, 118.7 | met |
+| pad_cap_p_stretch, pad_cap_n_stretch (fF) | at most 120 | as above | as above | as above | as above | missed at every crossing but ff_hot_rc_high (stretch) |
+
+At ss_hot_rc_low the HBM testbench gives 2.77 V at the gate in a positive zap and 1.00 V in a negative one (limit 4.0 V), with the pad at 10.9 V, one reverse diode at 95.9 % of its breakdown and a reverse stack at 51.3 %.
+
+The pad capacitance is worst at ss_hot_rc_low, because the low resistor corner lowers R_S, which then holds the gate side back least at 1 GHz. Read one pad at a time, the drawing before this change gave 155.8 fF there against 150 fF, and the note "Pad capacitance read one pad at a time" gives the cause and the attempts. The other benches were not repeated on the 2 kV drawing.

@@ -47,9 +47,9 @@ If ATBP does not toggle once in each direction within the ±20 mV range, the par
 
 | Figure | Value | Conditions |
 |---|---|---|
-| offset sigma | 1.94 mV (limit 3 mV) | extracted core, tt, 27 C, 1.8 V, 1.1 V common mode, 30 fixed-seed mismatch samples of the offset_sigma row, the CI run of 2026-12-23 at commit 845119d (`make check`) |
-| offset mean of those samples | -0.61 mV | same run |
-| hysteresis at 0.04 mV/us | 0.008 to 0.011 mV | same run |
+| offset sigma | 1.74 mV (limit 3 mV) | extracted core, tt, 27 C, 1.8 V, 1.1 V common mode, 30 fixed-seed mismatch samples of the offset_sigma row, the CI run of 2026-12-23 at commit 1a88a9a (`make check`) |
+| offset mean of those samples | -0.56 mV | same run |
+| hysteresis at 0.04 mV/us | 0.009 to 0.012 mV | same run |
 
 The receiver resolves the toggle well within 0.1 mV, so the tester's resolution is set by its own source step and noise. A step of 0.1 mV with averaging of the two directions gives a result within about 0.05 mV.
 
